@@ -1,0 +1,68 @@
+* lawmix band: calibration from reset, then gain at five RF frequencies with the LO 0.5 GHz below
+.include ../build/xschem/lawmix_core.spice
+.include ../top/lawmix.spice
+
+xdut vdd 0 rf_in lo_p lo_n if_p if_n iref clk rst_n cal_done cal_error lawmix
+
+* supply and reference; a corner may set iref_ua
+.param iref_ua=20
+vdd vdd 0 {vdd}
+iiref 0 iref {iref_ua*1u}
+riref iref 0 10meg
+
+* Reset is held for 1.6 us, so that vrf settles at the reset code (the operating point sees the
+* logic's outputs before reset reaches them). Then 45 cycles of the 50 MHz clock, resting high so
+* that the comparator sits in reset, with rising edges at 1.56 + 20 k ns.
+vclk clk_source 0 pulse({vdd} 0 1.55u 0.1n 0.1n 9.9n 20n 45)
+rclk clk_source clk 50
+vrst rst_source 0 pwl(0 0 1.605u 0 1.6051u {vdd})
+rrst rst_source rst_n 1k
+
+* RF -20 dBm from 50 ohm and LO 7 dBm from 100 ohm differential, one 12 ns burst per frequency
+.param arf=0.0632456 alo=1.0
+brf rf_s 0 v = {arf} * (
++ sin(2*pi*3.1e9*(time-4000n))*(u(time-4000n)-u(time-4012n)) +
++ sin(2*pi*4.5e9*(time-4012n))*(u(time-4012n)-u(time-4024n)) +
++ sin(2*pi*6.0e9*(time-4024n))*(u(time-4024n)-u(time-4036n)) +
++ sin(2*pi*7.5e9*(time-4036n))*(u(time-4036n)-u(time-4048n)) +
++ sin(2*pi*8.7e9*(time-4048n))*(u(time-4048n)-u(time-4060n)))
+rrf rf_s rf_in 50
+blop lop_s 0 v = {alo} * (
++ sin(2*pi*2.6e9*(time-4000n))*(u(time-4000n)-u(time-4012n)) +
++ sin(2*pi*4.0e9*(time-4012n))*(u(time-4012n)-u(time-4024n)) +
++ sin(2*pi*5.5e9*(time-4024n))*(u(time-4024n)-u(time-4036n)) +
++ sin(2*pi*7.0e9*(time-4036n))*(u(time-4036n)-u(time-4048n)) +
++ sin(2*pi*8.2e9*(time-4048n))*(u(time-4048n)-u(time-4060n)))
+rlop lop_s lo_p 50
+blon lon_s 0 v = {-alo} * (
++ sin(2*pi*2.6e9*(time-4000n))*(u(time-4000n)-u(time-4012n)) +
++ sin(2*pi*4.0e9*(time-4012n))*(u(time-4012n)-u(time-4024n)) +
++ sin(2*pi*5.5e9*(time-4024n))*(u(time-4024n)-u(time-4036n)) +
++ sin(2*pi*7.0e9*(time-4036n))*(u(time-4036n)-u(time-4048n)) +
++ sin(2*pi*8.2e9*(time-4048n))*(u(time-4048n)-u(time-4060n)))
+rlon lon_s lo_n 50
+
+* steps of at most 2 ps across the bursts, from the edges of a marker pulse on a node of its own
+vmark mark 0 pulse(0 1 4u 2p 2p 0 4p 15000)
+rmark mark 0 1k
+
+* next stages
+cifp if_p 0 150f
+cifn if_n 0 150f
+cdone cal_done 0 10f
+cerror cal_error 0 10f
+
+.options method=gear reltol=1e-3
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(if_p) v(if_n) v(cal_done) v(vdd)
+tran 10p 4.061u 0 50n
+meas tran vdd_level find v(vdd) at=4u
+let half = vdd_level / 2
+meas tran t_done when v(cal_done)=$&half rise=1
+let cycles = (t_done - 1.6u) / 20n
+print cycles
+wrdata if.txt v(if_p) v(if_n)
+.endc

@@ -1,0 +1,49 @@
+* lawmix iip3: calibration from reset, then two RF tones at 5.00 and 5.05 GHz with the LO at 4.5 GHz
+.include ../build/xschem/lawmix_core.spice
+.include ../top/lawmix.spice
+
+xdut vdd 0 rf_in lo_p lo_n if_p if_n iref clk rst_n cal_done cal_error lawmix
+
+* supply and reference; a corner may set iref_ua
+.param iref_ua=20
+vdd vdd 0 {vdd}
+iiref 0 iref {iref_ua*1u}
+riref iref 0 10meg
+
+* Reset is held for 1.6 us, so that vrf settles at the reset code (the operating point sees the
+* logic's outputs before reset reaches them). Then 45 cycles of the 50 MHz clock, resting high so
+* that the comparator sits in reset, with rising edges at 1.56 + 20 k ns.
+vclk clk_source 0 pulse({vdd} 0 1.55u 0.1n 0.1n 9.9n 20n 45)
+rclk clk_source clk 50
+vrst rst_source 0 pwl(0 0 1.605u 0 1.6051u {vdd})
+rrst rst_source rst_n 1k
+
+* two tones of -20 dBm each from 50 ohm, LO 7 dBm from 100 ohm differential
+.param arf=0.0632456 alo=1.0 on=4u
+vrf1 rf_s1 0 sin(0 {arf} 5.00e9 {on})
+vrf2 rf_s2 rf_s1 sin(0 {arf} 5.05e9 {on})
+rrf rf_s2 rf_in 50
+vlop lop_s 0 sin(0 {alo} 4.5e9 {on})
+rlop lop_s lo_p 50
+vlon lon_s 0 sin(0 {-alo} 4.5e9 {on})
+rlon lon_s lo_n 50
+
+* steps of at most 2 ps, from the edges of a marker pulse on a node of its own
+vmark mark 0 pulse(0 1 {on} 2p 2p 0 4p 5500)
+rmark mark 0 1k
+
+* next stages
+cifp if_p 0 150f
+cifn if_n 0 150f
+cdone cal_done 0 10f
+cerror cal_error 0 10f
+
+.options method=gear reltol=1e-3
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(if_p) v(if_n) v(cal_done)
+tran 10p 4.023u 0 50n
+wrdata if.txt v(if_p) v(if_n)
+.endc

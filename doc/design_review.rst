@@ -1,0 +1,235 @@
+Design review
+=============
+
+The plan was reviewed twice before and during the first build by reviewers who saw only the
+specification and the plan. Each finding is kept here with its failing case, its severity, the
+fix taken and the test or run that covers it. A finding whose cover is not built yet says so and
+names the part of the work that will cover it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The printed gain formula (n gm / pi)^2 Z_RF Z_IF gives +8.6 dB for two cells at 60 mS. The
+       per-side IF current of a cell is gm V / (2 pi), so the lossless figure is +2.6 dB, and a
+       model coded from the printed formula would be 6 dB high.
+     - high
+     - G = (n gm p11 / 4)^2 Z_RF Z_IF,diff with p11 = 2/pi. The tail was not resized to fit the
+       misprint.
+     - function_typical on the system bench at tt. The model's unit test with the known answer
+       (60 mS, n = 2, lossless lines, +2.61 dB) is not covered yet: it comes with the real-number
+       model.
+   * - R2
+     - Gain taken as power in the rppd far termination follows 1/R_sheet after calibration
+       (-0.38 dB at ss_cold, +0.48 dB at ff_cold), half of the 1 dB window.
+     - medium
+     - Gain is the IF voltage referred to the nominal 100 ohm, computed once in
+       ``scripts/measure.py``.
+     - ``tests/test_measure.py`` (a known level gives 0 dB and twice it +6.02 dB);
+       gain_5ghz_calibrated at ss_hot and ff_cold on the system bench.
+   * - R3
+     - At the LO crossing the tail drain sat at 0.10 to 0.24 V at ss_hot after calibration, so the
+       tail and replica left saturation and calibration over-biased or ran to code 31.
+     - high
+     - Wider switches, vlocm at 0.9 vdd and replica cascodes gated from a tap. The first build found
+       the same fault again with a 128 um tail under 100 um switches (see doc/failures.md), so the
+       cell is now 192 um under 150 um switches, and the cascode gate is set for equal gm rather
+       than equal Vds.
+     - The headroom row (system, every corner), the trim bench's monotonic figure. The gm_ratio row
+       waits for the model bench.
+   * - R4
+     - The eighth-scale replica pair alone has 4.3 to 5.2 mV of offset sigma, and chopping alone
+       made the 1 mV offset row unverifiable.
+     - high
+     - An offset null with the step off and a signed 5-bit trim before the searches; offset defined
+       as half the difference of the chain's trip points in the two chop states, with the raw offset
+       printed beside it.
+     - sense_offset and raw_offset (offset bench, 30 samples). The 300-sample run for the datasheet
+       has not been run yet.
+   * - R5
+     - The mean of the two chop codes drifts by 3 r^2 of the code; with 5.2 mV of raw offset a
+       20-sample run misses 2 LSB in 3 to 13% of draws.
+     - high
+     - The null brings the residual to about 0.01 LSB of drift.
+     - calibration_code_mismatch (trim bench, 20 samples); the rounding of the mean in
+       ``tests/rtl/lawmix_cal_tb.sv``.
+   * - R6
+     - The 10 pF RF DC block charged through the termination, so vbias settled in 4.8 to 6.5 ns and
+       a strobe 10 ns after a code change left a 2 to 3 LSB error.
+     - medium
+     - The RF termination returns to its own node vrf, decoupled and fed from vbias through about
+       10 kohm.
+     - The settle row on the trim bench (every corner).
+   * - R7
+     - The DAC's 0.5 to 1.47 span left about 1.3 codes at ss_cold and none for iref spread; a
+       missing iref still raised cal_done.
+     - medium
+     - A wider DAC range, iref within 10% as a port requirement, and cal_error when the trim or a
+       code ends at a rail.
+     - code_margin on the trim bench; crossings with iref at 22 uA recorded in doc/results.md; the
+       cal_error cases of ``tests/rtl/lawmix_cal_tb.sv``.
+   * - R8
+     - The planted LO padding fault moved band by at most 0.23 dB and the model not at all.
+     - high
+     - The fault is aimed at the lines delay row, which drives every side single-ended.
+     - The lines bench's delay row. The planted fault itself is not built yet.
+   * - R9
+     - A 10 ns window holds 50.5 cycles of 5.05 GHz, so the 0.55 GHz IF tone leaks into the IM3 bin.
+     - medium
+     - A 20 ns window.
+     - ``tests/test_measure.py``: a synthetic two-tone signal of known IM3 ratio in both orders, and
+       the refusal of a 10 ns window for the 0.55 GHz tone.
+   * - R10
+     - The CPU estimate left out fault reruns, the core's checks and the single maximum step of the
+       transient.
+     - medium
+     - Calibration runs with the tones off and no maximum step; fine steps only inside the tone
+       windows.
+     - Per-bench times in the CI log (``scripts/bench_times.py``). The band rerun at a 0.5 ps step
+       is recorded in doc/results.md.
+   * - R11
+     - With Q peaking at 8 near 5.5 GHz, the spiral model gives Q of 6.8 at 3.1 GHz.
+     - low
+     - Peak placed at 5.2 GHz.
+     - The spiral_quality row (spiral_q bench).
+
+Second review
+-------------
+
+A second reading of the plan and the specification gave four more cases. Each was checked by the
+shortest simulation that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The code is frozen after start-up, so a slow part calibrated cold and then warmed to 105 C
+       keeps too little tail current and its gain may fall below -2 dB.
+     - medium
+     - None beyond the resized cell so far. On the 192 um tail the held cold code costs about 0.7 dB
+       at 5 GHz when hot (doc/results.md). A reference current with a temperature slope that holds
+       gm at a fixed code is the fix if a corner misses.
+     - The temperature_drift row (drift bench, every corner): calibration at the corner, gain at
+       5.0 and 8.7 GHz with the code held at the far temperature limit.
+   * - S2
+     - The DAC range ran out when rppd spread opposes the devices or iref is 10% off (slow and hot
+       with low rppd needs about 1.86 of the typical current).
+     - medium
+     - N = 7 + code units of 28 uA (0.4 to 2.2 of typical) and a tail/12 mirror diode.
+     - code_margin at every corner; the replica sweep at the crossings with iref at 18 and 22 uA
+       and with crossed passives, recorded in doc/results.md.
+   * - S3
+     - The IF port was listed as 100 ohm, but the gain holds only without a 100 ohm load, because
+       the line is already terminated on chip at both ends.
+     - medium
+     - The port table states that the IF output is about 50 ohm differential, terminated on chip,
+       for a high-impedance load of at most 150 fF per side with no DC load.
+     - Every gain bench loads the IF with 150 fF per side and nothing else.
+   * - S4
+     - The offset null taken at code 16 over- or under-corrects at the calibrated code, because the
+       trim is a fixed current while the pair's offset current scales with gm.
+     - high
+     - A second null at the coarse code found by a first search, then both chop searches (36
+       cycles).
+     - The offset bench measures at the calibrated code and trim; the logic testbench checks the
+       sequence. The mismatch run at ss_cold is recorded in doc/results.md.
+
+Review of the plan as built
+---------------------------
+
+The first build changed the cell sizes, the DAC range, the cascode rule, the vrf feed and the
+calibration sequence, so the plan as built (doc/architecture.md) was reviewed again by a reviewer
+who saw only the specification and that page, by reading and hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - Gain and S11 are judged on schematics, and the drawn core, its DRC and LVS do not exist.
+       The worst-corner ladder cutoff of 14.6 GHz allows only about 37 fF of extracted wiring on
+       an RF tap.
+     - high
+     - None yet: the drawn core, its analog configuration and the extracted benches are the next
+       step of the work.
+     - Not covered yet; listed in signoff/pending as drawn-core. Every figure is marked as a
+       schematic figure.
+   * - B2
+     - No bench produces the model's agreement, and the flow rows of the logic are missing.
+     - medium
+     - None yet: the real-number model and the OpenROAD flow script come with the model step.
+     - Not covered yet; model_agreement, gm_ratio and the three flow rows are listed in
+       signoff/pending.
+   * - B3
+     - With slow devices at 105 C, 1.08 V and low rppd the gm target rises to about 58 mS, the
+       tail needs about 8.6 mA and the headroom at the LO crossing falls to 40 to 60 mV.
+     - medium
+     - Runs at the crossed corners (recorded in doc/results.md).
+     - The system bench at ss_hot with low rppd and the replica sweep at the crossings, recorded
+       in doc/results.md.
+   * - B4
+     - Driving one side of the LO or IF line alone excites both modes, so the switch capacitance to
+       the common source is partly bootstrapped and the measured LO tap reads about 11% low.
+     - medium
+     - Still open. The row keeps single-ended drive, which the planted padding fault needs.
+       A differential-mode reading of the LO and IF taps is to be added to the lines bench and
+       the padding checked against it.
+     - Not covered yet; listed in signoff/pending (lines-differential).
+   * - B5
+     - A StrongARM fed straight into a NOR latch sees both inputs high at every reset, and the
+       logic reads the decision at that same edge.
+     - medium
+     - Already handled: equal inverters sit between the StrongARM outputs and the NOR latch, so the
+       latch holds through the reset phase.
+     - The strongarm bench (delay and trip point) and the trim bench at every corner.
+   * - B6
+     - An asynchronous reset release without a synchroniser lands in the recovery window in about
+       0.5% of start-ups.
+     - medium
+     - A two-flop reset synchroniser; its two cycles replace the first settle, so the count stays
+       at 36.
+     - The logic testbench (reset in mid-search, cycle count) and calibration_cycles.
+   * - B7
+     - The CPU time of the benches is about two hours serially over four corners.
+     - medium
+     - Parallel unit devices merged (264 to 184 transistors), reltol 1e-3 with forced fine steps
+       only inside tone windows, the clock stopped after calibration in the gain benches.
+     - Per-bench times in the CI log.
+   * - B8
+     - The band bench stated no wait after cal_done, so vrf could still drift through the bursts.
+     - low
+     - Already handled: the bursts start 1.68 us after cal_done (now stated in the plan).
+     - The band bench.
+   * - B9
+     - The uncalibrated gain and IIP3 were taken at the reset code, which carries 28% more
+       current than the typical calibrated code.
+     - low
+     - IIP3 is now taken after calibration. The uncalibrated gain stays at the reset code, which
+       is what the specification's row names.
+     - The iip3 and system benches.
+   * - B10
+     - The plan gave 28 uA units while its other currents implied 32 uA.
+     - low
+     - The plan now states the nominal 28 uA and the measured 32 uA at tt, and that only ratios of
+       the one unit reference matter.
+     - The replica sweep.

@@ -1,0 +1,132 @@
+#!/usr/bin/env python3
+"""Tone amplitudes, conversion gain and IIP3 from ngspice wrdata files."""
+
+import argparse
+import math
+import sys
+
+import numpy as np
+
+RF_AVAILABLE_W = 1e-5  # -20 dBm
+IF_REFERENCE_OHM = 100.0
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path, columns):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames; return time and the named columns."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds no waveform")
+    header = lines[0]
+    missing = [name for name in columns if name not in header]
+    if missing:
+        raise MeasureError(f"{path} has no column {', '.join(missing)} (it has {' '.join(header)})")
+    try:
+        data = np.array([[float(word) for word in row] for row in lines[1:]])
+    except ValueError:
+        raise MeasureError(f"{path} holds a line that is not numbers") from None
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise MeasureError(f"{path} has rows of unequal length")
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return time, [data[:, header.index(name)] for name in columns]
+
+
+def tone(time, value, frequency, start, length):
+    """Complex peak amplitude of one tone over a window of whole cycles."""
+    cycles = frequency * length
+    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
+        raise MeasureError(f"the window of {length:g} s holds {cycles:g} cycles of {frequency:g} Hz, not a whole number")
+    stop = start + length
+    if time[0] > start or time[-1] < stop * (1 - 1e-12):
+        raise MeasureError(f"the data cover {time[0]:g} to {time[-1]:g} s, not the window {start:g} to {stop:g} s")
+    points = max(4096, int(math.ceil(length / 0.25e-12)))
+    grid = start + np.arange(points) * (length / points)
+    samples = np.interp(grid, time, value)
+    return 2.0 * np.mean(samples * np.exp(-2j * np.pi * frequency * (grid - start)))
+
+
+def gain_db(if_peak_v, available_w=RF_AVAILABLE_W, reference_ohm=IF_REFERENCE_OHM):
+    """Conversion gain: IF power into the nominal reference from the differential peak voltage, over the available RF power."""
+    if if_peak_v <= 0:
+        raise MeasureError("no IF tone")
+    return 10 * math.log10(if_peak_v**2 / (2 * reference_ohm) / available_w)
+
+
+def iip3_dbm(fundamental_v, intermod_v, input_dbm):
+    """IIP3 from one tone's fundamental and the larger of its third-order products, both at the output."""
+    worst = max(intermod_v)
+    if fundamental_v <= 0 or worst <= 0:
+        raise MeasureError("no fundamental or no intermodulation product")
+    return input_dbm + 10 * math.log10(fundamental_v / worst)  # 20 log10(ratio) / 2
+
+
+def differential(path, positive, negative):
+    time, (plus, minus) = read_wrdata(path, [positive, negative])
+    return time, plus - minus
+
+
+def command_gain(args):
+    time, value = differential(args.data, args.positive, args.negative)
+    gains = {}
+    for entry in args.window:
+        name, _, start = entry.partition("=")
+        if not name or not start:
+            raise MeasureError(f"window {entry!r} is not NAME=START")
+        amplitude = abs(tone(time, value, args.frequency, float(start), args.length))
+        gains[name] = gain_db(amplitude)
+        print(f"if_mv_{name} = {1e3 * amplitude:.6g}")
+        print(f"{name} = {gains[name]:.6g}")
+    if args.summary:
+        print(f"gain_min_db = {min(gains.values()):.6g}")
+        print(f"ripple_db = {max(gains.values()) - min(gains.values()):.6g}")
+
+
+def command_iip3(args):
+    time, value = differential(args.data, args.positive, args.negative)
+    low, high = sorted(args.if_tones)
+    intermods = [2 * low - high, 2 * high - low]
+    fundamental = abs(tone(time, value, low, args.start, args.length))
+    products = [abs(tone(time, value, frequency, args.start, args.length)) for frequency in intermods]
+    print(f"fundamental_mv = {1e3 * fundamental:.6g}")
+    print(f"im3_low_mv = {1e3 * products[0]:.6g}")
+    print(f"im3_high_mv = {1e3 * products[1]:.6g}")
+    print(f"iip3_dbm = {iip3_dbm(fundamental, products, args.input_dbm):.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    sub = parser.add_subparsers(dest="command", required=True)
+    for name in ("gain", "iip3"):
+        one = sub.add_parser(name)
+        one.add_argument("--data", required=True)
+        one.add_argument("--positive", default="v(if_p)")
+        one.add_argument("--negative", default="v(if_n)")
+        one.add_argument("--length", type=float, required=True)
+    gain = sub.choices["gain"]
+    gain.add_argument("--frequency", type=float, default=0.5e9)
+    gain.add_argument("--window", action="append", required=True, help="FIGURE=START in seconds")
+    gain.add_argument("--summary", action="store_true", help="also print the lowest gain and the ripple")
+    iip3 = sub.choices["iip3"]
+    iip3.add_argument("--start", type=float, required=True)
+    iip3.add_argument("--if-tones", type=float, nargs=2, required=True)
+    iip3.add_argument("--input-dbm", type=float, required=True, help="available power of each RF tone")
+    args = parser.parse_args(argv)
+    try:
+        {"gain": command_gain, "iip3": command_iip3}[args.command](args)
+    except MeasureError as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

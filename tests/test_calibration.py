@@ -1,0 +1,143 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import calibration as cal  # noqa: E402
+
+
+def test_replica_error_is_half_the_chop_difference():
+    errors = cal.replica_error({3: (10.0, -6.0), 4: (2.0, 4.0)})
+    assert errors == {3: 8.0, 4: -1.0}
+
+
+@pytest.mark.parametrize("errors, best", [
+    ({0: 9.0, 1: 3.0, 2: -1.0, 3: -5.0}, 2),
+    ({0: 5.0, 1: 1.0, 2: -3.0, 3: -9.0}, 1),
+])
+def test_best_code_in_both_directions(errors, best):
+    assert cal.best_code(errors) == best
+
+
+def test_best_code_tie_goes_low_and_empty_fails():
+    assert cal.best_code({5: -2.0, 4: 2.0}) == 4
+    with pytest.raises(cal.BenchError):
+        cal.best_code({})
+
+
+def test_crossings_counts_sign_changes():
+    assert cal.crossings({0: 5, 1: 2, 2: -1, 3: -4}) == 1
+    assert cal.crossings({0: 5, 1: -2, 2: 1, 3: -4}) == 3
+
+
+def test_settle_known_answer_and_worst_in_both_orders():
+    static = {10: 0.700, 11: 0.710, 12: 0.720}
+    # 2 mV off on a 10 mV step is 0.2 LSB; 5 mV off is 0.5 LSB
+    assert cal.settle_lsb([(10, 0.702)], static) == pytest.approx(0.2)
+    assert cal.settle_lsb([(11, 0.705), (12, 0.7195)], static) == pytest.approx(0.5)
+    assert cal.settle_lsb([(12, 0.7195), (11, 0.705)], static) == pytest.approx(0.5)
+    assert cal.settle_lsb([(12, 0.725)], static) == pytest.approx(0.5)
+
+
+def test_settle_fails_when_vbias_does_not_move():
+    with pytest.raises(cal.BenchError):
+        cal.settle_lsb([(3, 0.7)], {3: 0.7, 4: 0.7})
+
+
+def test_bits_and_trim_words():
+    assert cal.bits_value([1.2, 0, 0, 0, 1.2], 1.2) == 17
+    assert cal.bits_value([0, 0, 0, 0, 1.2], 1.2) == 1
+    assert cal.trim_value([1.2, 0, 1.2, 0, 1.2], 1.2) == -5
+    assert cal.trim_value([0, 0, 1.2, 0, 1.2], 1.2) == 5
+    assert cal.trim_to_bits(-5) == [1, 0, 1, 0, 1]
+    assert cal.code_to_bits(19) == [1, 0, 0, 1, 1]
+    with pytest.raises(cal.BenchError):
+        cal.bits_value([0.6, 0, 0, 0, 0], 1.2)
+    with pytest.raises(cal.BenchError):
+        cal.trim_to_bits(16)
+
+
+def test_strobes_are_taken_before_falling_edges():
+    time = np.linspace(0, 100e-9, 10001)
+    clock = np.where((time % 20e-9) < 10e-9, 0.0, 1.2)  # falls at 20, 40, 60 and 80 ns
+    ramp = time * 1e7
+    samples = cal.strobe_samples(time, {"v(clk)": clock, "x": ramp}, 1.2, 30e-9, 70e-9)
+    assert [round(sample["x"], 3) for sample in samples] == [pytest.approx(0.3995, abs=2e-3), pytest.approx(0.5995, abs=2e-3)]
+
+
+def test_figures_parse_and_garbled_value_fails():
+    assert cal.figures("t_done = 8.2e-07\nvdd_level = 1.2\n") == {"t_done": 8.2e-07, "vdd_level": 1.2}
+    with pytest.raises(cal.BenchError):
+        cal.figures("t_done = banana\n")
+    with pytest.raises(cal.BenchError):
+        cal.need({"a": 1.0}, "a", "b")
+
+
+def test_own_cells_are_dropped_from_a_parent_netlist():
+    text = ".subckt core a b\nx1 a b cell\n.ends\n.subckt cell a b\nr1 a b 1k\n.ends\n"
+    kept = cal.without_subcircuits(text, {"cell"})
+    assert ".subckt core" in kept and ".subckt cell" not in kept and "r1" not in kept
+
+
+def synthetic_ramp(replica, comparator, slope=-4e6, centre=20e-6):
+    """Strobes of both chop states for a chain with known drain offsets (mV); e falls with iref."""
+    irefs = np.linspace(17e-6, 23e-6, 121)
+    rows = []
+    for sign in (1, -1):
+        one = []
+        for iref in irefs:
+            error = slope * (iref - centre)
+            drains = sign * error + replica
+            one.append((iref, drains, int(drains > comparator)))
+        rows.append(one)
+    return rows
+
+
+@pytest.mark.parametrize("replica, comparator", [(3.0, -1.0), (-3.0, 1.0), (0.5, 0.0)])
+def test_chain_offset_known_answer(replica, comparator):
+    offset, trips = cal.chain_offset(*synthetic_ramp(replica, comparator))
+    assert offset == pytest.approx(comparator - replica, abs=0.15)
+    assert trips[0] != trips[1] or comparator == replica
+
+
+def test_chain_offset_fails_without_a_trip():
+    rows = synthetic_ramp(100.0, 0.0)
+    with pytest.raises(cal.BenchError, match="did not change"):
+        cal.chain_offset(*rows)
+
+
+def test_chain_offset_needs_the_same_strobes():
+    first, second = synthetic_ramp(1.0, 0.0)
+    with pytest.raises(cal.BenchError):
+        cal.chain_offset(first, second[1:])
+
+
+def test_ramp_iref_ends():
+    assert cal.ramp_iref(0.0, 40) == pytest.approx(20e-6 * cal.RAMP_LOW)
+    assert cal.ramp_iref(cal.RAMP_START_S + 20 * cal.CLOCK_S, 40) == pytest.approx(20e-6)
+    assert cal.ramp_iref(1.0, 40) == pytest.approx(20e-6 * cal.RAMP_HIGH)
+
+
+def test_decision_strobes_skip_the_settling_cycles():
+    def strobe(step, chop, tag):
+        return {"v(xdut.step_on)": 1.2 * step, "v(xdut.chop)": 1.2 * chop, "tag": tag}
+    samples = [strobe(0, 0, "a"), strobe(0, 0, "b"), strobe(1, 0, "s1"), strobe(1, 0, "s2"), strobe(1, 0, "c"),
+               strobe(1, 1, "s3"), strobe(1, 1, "s4"), strobe(1, 1, "d")]
+    assert [level["tag"] for level in cal.decision_strobes(samples, 1.2)] == ["a", "b", "c", "d"]
+
+
+def test_other_end_in_both_directions():
+    assert cal.other_end(-40) == 105
+    assert cal.other_end(105) == -40
+    assert cal.other_end(27) == 105
+
+
+def test_temperature_is_swapped_once(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib x mos_ss\n.temp -40\n.param vdd=1.08\n")
+    assert ".temp 105" in cal.with_temperature(header, 105) and ".temp -40" not in cal.with_temperature(header, 105)
+    header.write_text(".lib x mos_ss\n.param vdd=1.08\n")
+    with pytest.raises(cal.BenchError):
+        cal.with_temperature(header, 105)

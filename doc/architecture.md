@@ -1,0 +1,98 @@
+# lawmix architecture as built
+
+lawmix is a two-cell distributed downconversion mixer for RF 3.1 to 8.7 GHz on IHP SG13G2, with the LO 0.5 GHz below the RF and the IF at 0.5 GHz. This page describes the design as it stands in the schematics and top level, with the numbers that verification needs. Where the first build moved away from the original plan, the reason is given and doc/failures.md has the run that showed it.
+
+## Lines
+
+| quantity | value | note |
+|---|---|---|
+| section L per side | 1.06 nH | lumped spiral model, cells/spiral.spice |
+| capacitance per tap and side | 424 fF | device and wire load, topped up by cap_cmim padding measured in place at tt and code 11 |
+| padding | 104 fF (RF), 231 fF (LO), 266 fF (IF) | the tail gate is 320 fF of the RF tap |
+| ladder cutoff 1/(pi sqrt(L C)) | 15.0 GHz at tt, 14.6 GHz lowest over corners | the row takes the largest tap of each side |
+| section delay sqrt(L C) | 21.2 ps | equal on all sides within 2% over corners |
+| spiral | L with series Rs and parallel Rp = 256 Rs | Q of 8 at 5.2 GHz, 7.0 at 3.1 and 8.7 GHz |
+| terminations | rppd 50 ohm a side | RF to vrf, LO to vlocm, IF at both ends to vdd |
+| DC blocks | 10 pF cap_cmim at rf_in, lo_p and lo_n | two 5 pF cells each |
+
+The -3 dB point of each side's transmission, with Q-8 spirals and the terminations, is 10.1 to 10.7 GHz. It is printed for information; the specification's cutoff is the ladder's.
+
+The IF output is the far end of the IF line, terminated on chip, so the port is a source of about 50 ohm differential. The next stage must be a high-impedance input of at most 150 fF per side with no DC load.
+
+Conversion gain is the IF voltage referred to the nominal 100 ohm over the available RF power, G = (V_IF,diff,peak^2 / 200 ohm) / P_av,RF. For n matched cells on lossless lines it is (n gm / (2 pi))^2 x 50 x 100 ohm^2.
+
+## Cell and bias
+
+| device | size | operating point at tt, code 11 |
+|---|---|---|
+| tail | 192 um (96 fingers of 2 um), L 0.13 um | 6.9 mA, gm about 54 mS with the LO on |
+| switch pair | 150 um each (75 fingers), L 0.13 um | 0.5 V peak per side around vlocm |
+| mirror diode | 16 um (tail/12) | |
+| replica pair | 24 um a side (tail/8), 4 instances of 6 um each | |
+| replica cascodes | 96 um each, gate vcas = 0.975 vdd | |
+| replica loads R_L | rppd about 250 ohm, 33 um2 each | |
+| step resistor R_s | rppd, about 1750 ohm at tt, centre tap on vbias | sized for +0.5 dB calibrated gain at tt |
+
+The tail was first 100 um, then 128 um. At 1.08 V and 105 C on slow devices a 128 um tail under 100 um switches peaked at 43.5 mS with the LO on, below its 48 mS target, because its drain left saturation. The 192/150 cell reaches the target there with the tail drain at about 0.5 V.
+
+vlocm comes from an rppd string (8 kohm, 0.15 mA) at 0.92 vdd with 24 pF of cap_cmim, because the LO terminations return through it. vcas is a tap of the same string. The cascode gate is set so that the gm the replica nulls matches the tail's gm with the LO on at each corner (within 1% at tt, -3% at ss_hot, +4.7% at ff_cold). Equal mean Vds, the first rule, would have needed the gate above vdd.
+
+## Calibration
+
+bias_dac mirrors iref (20 uA within 10%, into the pin) into PMOS units of nominally 28 uA (7/5 of iref; the units deliver about 32 uA at tt, because they run at a larger Vsd than their reference diode) and feeds N = 7 + code of them to the mirror diode, so N runs from 7 to 38, about 0.4 to 2.2 of the typical current. The original range (12 + code units of 20 uA) ran out when rppd spread opposed the devices or iref was 10% off.
+
+The RF termination returns to vrf, which is decoupled by 10 pF and fed from vbias through 30 kohm of rppd. vbias carries the mirror diode, the replica gates and the step network. The 30 kohm (first 10 kohm) keeps the current that a code step draws from vbias into the lagging vrf small. The PMOS unit gates (vpref) are held by a diode of four units at four times the unit current, because switching units kick vpref through their drains and a one-unit diode took 25 ns to recover. Together these keep vbias within 0.2 LSB of its settled value at every decision.
+
+The replica is an eighth-scale copy of one tail as two devices whose gates sit I_s R_s apart around vbias (I_s = 2 units, 64 uA at tt, so about 112 mV). Every current of the replica and the DAC comes from the same unit reference, so only ratios matter. A copy k I_s (k = 12, 24 NMOS units) is steered into one replica drain, so the drain difference is (I_a - I_b - k I_s) R_L and crosses zero where gm_rep = k / R_s, that is gm_tail = 8 k / R_s, about 55 mS at tt. step_on removes the step and the steered current. chop swaps both between the sides. trim sinks a signed current (sign and 4 bits, 7 uA steps, about 1 mV at the replica gates) from one drain. All three currents are copies from the DAC's unit reference, so the comparison does not depend on iref.
+
+The comparator is a StrongARM latch with a 40u/0.2u input pair, reset devices on all four internal nodes and a NOR SR latch. It evaluates while clk is low, so it decides on the falling edge, and the logic reads its decision at the next rising edge.
+
+lawmix_cal (rtl/lawmix_cal.sv) runs this sequence, one decision per clock:
+
+| step | cycles |
+|---|---|
+| reset synchroniser, step off | 2 |
+| offset null at code 16 (sign, then 4 trim bits) | 5 |
+| step on, chop 0, settle, coarse code search | 2 + 5 |
+| step off, settle, second null at the coarse code | 2 + 5 |
+| step on, chop 0, settle, code search | 2 + 5 |
+| chop 1, settle, code search | 2 + 5 |
+| load the rounded mean, raise cal_done | 1 |
+| total | 36 (limit 40) |
+
+The second null is there because the trim is a fixed current while the pair's offset current scales with gm, so a null taken at code 16 over- or under-corrects at the calibrated code. cal_error is raised with cal_done when the final trim magnitude is 15 or either chop code ends at 0 or 31. A held reset sets the outputs by level (code 16, trim 0, step and chop off, cal_done low), so they hold even when no clock edge has come. A two-flop synchroniser releases the state machine two rising edges after rst_n rises, and those two cycles serve as the settling time before the first null. After cal_done step_on and chop return to 0 and the result holds until the next reset, so the clock may stop.
+
+The LO and RF stay quiet from reset release until cal_done and a further 1.5 us (five time constants of vrf).
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| rf_in | in | 50 ohm single-ended, AC-coupled |
+| lo_p, lo_n | in | 100 ohm differential, 7 dBm, AC-coupled |
+| if_p, if_n | out | about 50 ohm differential source, terminated on chip; high-impedance load of at most 150 fF per side, no DC load |
+| iref | in | 20 uA within 10% into the pin |
+| clk | in | 50 MHz |
+| rst_n | in | low holds the reset code; release starts calibration |
+| cal_done, cal_error | out | |
+
+## Verification
+
+signoff/lawmix.toml (kind models) holds every row of the specification and the project's own rows. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_cold (1.32 V, -40 C), with resistors and capacitors at their worst case beside the slow devices and their best case beside the fast ones.
+
+| bench | what it runs | figures |
+|---|---|---|
+| system | whole circuit, logic in d_cosim; 5 GHz window at the reset code after 1.5 us, calibration, 5 GHz window 1.5 us after cal_done | gain_db, gain_uncal_db, power_mw, headroom_mv, cycles |
+| band | calibration, then 12 ns bursts at RF 3.1, 4.5, 6.0, 7.5 and 8.7 GHz from 1.68 us after cal_done | gain_min_db, ripple_db |
+| drift | calibration at the corner, then tones at 5.0 and 8.7 GHz with the code held at the far temperature limit | gain_min_db |
+| trim | calibration, then an .op of every code in both chop states at the final trim | cycles, code_error_lsb, code_margin, settle_lsb |
+| offset | calibration, then an iref ramp (0.91 to 1.09 over 40 cycles) in each chop state at the calibrated code and trim | offset_mv, raw_offset_mv |
+| lines | .ac of each line side single-ended, code 11 | cutoff_ghz, delay_spread_pct |
+| s11 | .ac of the RF port at codes 0 and 31 | s11_max_db |
+| nf | .noise of the RF path with the switches static (an estimate) | nf_ssb_db |
+| iip3 | calibration, then tones at 5.00 and 5.05 GHz, LO 4.5 GHz, 20 ns window | iip3_dbm |
+| logic | self-checking RTL testbench in Icarus | failures, unknown_outputs |
+| reset_hold | logic in d_cosim with reset held and no clock | reset_code, reset_done |
+
+Tone windows are 10 ns (20 ns for IIP3) of whole cycles after 2 ns of settling, with steps of at most 2 ps forced inside them, and the IF amplitude is a Fourier sum at 0.5 GHz. Calibration runs with the tones off and no maximum step (gear, reltol 1e-3). The project's own rows, at every corner: ladder cutoff at least 14 GHz and section delays within 5% (longest minus shortest over their mean); tail headroom at the LO crossing at least 50 mV above saturation; the calibrated code at least 2 codes from either rail; vbias at each decision within 0.2 LSB of its settled value; raw offset sigma at most 5 mV; tail gm with the LO on within 5% of 8 k / R_s.

@@ -1,0 +1,55 @@
+# Design failures
+
+Each entry is a failure met while building lawmix, with its cause and the fix that was taken. Figures name the run that showed them.
+
+## Tail gm short of the plan at 100 um
+
+A 100 um tail at 7.7 mA and Vds 0.45 V gives 45 mS at tt in a DC sweep of one sg13_lv_nmos (L 0.13 um), not the 60 mS the plan assumed, and its gate capacitance is about 1.3 fF/um, not 2.5. The plan's figures came from a hand estimate. The tail was first taken to 128 um (53 mS at 7.9 mA, 170 fF), and later to 192 um (next entry).
+
+## Tail leaves saturation at ss_hot with the LO on
+
+At 1.08 V and 105 C (slow devices) a 128 um tail under 100 um switches peaked at 43.5 mS near 10.5 mA with the LO on, below the 48 mS that calibration asks for there, because its drain fell to about 0.37 V and the device left saturation. The replica followed the tail faithfully, so the search would have run to code 31. The run was a transient of one tail and switch pair with the LO at 0.5 V peak per side and 25 ohm per IF side. With a 192 um tail and 150 um switches the same run reaches 48 mS at 6.6 mA with the drain at 0.51 V, so the cell was resized and the mirror ratio changed from 16 to 12 to keep the typical code mid-range.
+
+## Replica cascode gate above the supply
+
+The plan set the replica cascode gate so that the replica Vds equals the tail's mean Vds with the LO on. With the LO on the tail's mean Vds came out at 0.56 V (tt) to 0.70 V (ff_cold), and a cascode of 2 x switch / 8 would need its gate above vdd at every corner. The cascodes were widened and their gate set so that the gm the replica nulls matches the tail's LO-on gm instead, which is the quantity that matters for the gain.
+
+## Mirror diode current above the plan
+
+The mirror diode runs at Vds = Vgs (about 0.76 V at tt) while the tail sits at 0.45 to 0.55 V, so drain-induced barrier lowering gives the diode more current per unit of gate drive than the tail. The typical code therefore lands a few codes away from the plan's estimate. The range of N = 7 + code still leaves the code at least 2 from each rail at the listed corners.
+
+## Line cutoff read from the transmission
+
+The first lines bench took the cutoff as the -3 dB point of each side's transmission. With Q-8 spirals and the real ladder of two taps that point lies at 10.2 to 10.9 GHz on the RF and IF sides at every corner, far below the 14 GHz of the specification, even though the ladder's own cutoff 1/(pi sqrt(L C)) reads 14.4 to 15.1 GHz. The plan and the reference papers (Small-Area CMOS RF Distributed Mixer Using Multi-Port Inductors, Section II) use the ladder cutoff, so the row now takes that, from the in-place capacitance at each tap, and the -3 dB figure is printed beside it for information.
+
+## LO line returned through a weak vlocm
+
+The single-ended LO sides read a -3 dB point of 5.8 to 7.3 GHz because the LO terminations return to vlocm, which had only 2.7 pF of decoupling (59 ohm at 1 GHz). The vlocm decoupling was raised to about 20 pF.
+
+## Replica short of the tail with narrow cascodes
+
+With 48 um replica cascodes the calibrated LO-on gm came out 4.4% high at tt and 7.4% high at ff_cold. With the step on, the cascodes' limited gm let the two replica drains split by about 76 mV, and drain-induced barrier lowering in the short replica devices then took part of their current difference. A scan of cascode widths (48, 96 and 144 um) against the cascode gate (0.90 to 1.0 vdd) gave 96 um at 0.975 vdd as the best worst case.
+
+## Steered current ratio drifts with corner
+
+The measured k I_s / I_s is 12.02 at tt, 11.63 at ss_cold, 11.80 at ss_hot and 12.46 at ff_cold, because the k I_s mirror's drains sit one switch Vgs below vdd while its reference diode sits near 0.45 V. This sets most of the remaining gm spread between corners (+4.7% at ff_cold, -2.8% at ss_hot). It is not fixed yet: the fix is a mirror with matched or cascoded drain voltages.
+
+## Reset code lost before the first clock edge
+
+With rst_n held low from power-up and no clock, the co-simulated logic put code 0 on the DAC pins instead of 16 (a 50 ns check of the logic alone in d_cosim). Its registers reset on the falling edge of rst_n, and a reset that is low from the start gives no edge, so they stayed unknown and the bridges drove them low. The outputs are now forced to their reset values by the level of rst_n, and a reset synchroniser releases the state machine two rising edges after rst_n rises. The reset_hold bench keeps this case as a row.
+
+## Uncalibrated window read 4 dB low
+
+The first system runs took the reset-code window 10 ns after the start and read -3.4 to -4.0 dB at tt, where a fixed-code run reads about +1 dB. The operating point is solved with the logic's bridges at their initial value (code 0), so vrf, which reaches the tail gates through 30 kohm and 10 pF, was still far from the reset-code bias. The benches now hold reset for 1.6 us before the first window and before calibration.
+
+## A tone window skipped by the step control
+
+A calibrated window that starts 1.5 us into the run held a single time point: with no maximum step the transient strode across the whole 10 ns burst, and the IF amplitude read zero. A pulse source on a node of its own now puts a breakpoint every 2 ps inside each window, so the fine steps cost nothing outside them.
+
+## Deck run twice
+
+A deck with `.tran` on a card and `run` in its control block ran the whole transient twice in batch mode, which took a system run past 20 minutes. The analyses are now started from the control block alone. In the same decks `>` inside `let` was taken as an output redirect, so comparisons use `gt`.
+
+## vbias off by 0.23 LSB at a decision (ss_hot)
+
+After the 16 to 8 step of a search, vbias sat 0.23 LSB (ss_hot) and 0.21 LSB (ss_cold) from its settled value at the strobe 10 ns later, above the 0.2 LSB row. With 10 kohm to vrf it had been 0.24 LSB at tt, and 30 kohm took the vrf share out. The rest came from vpref: switching DAC units kicked the PMOS gate line by about 2.4 mV through their drains, and the one-unit vpref diode (28 uA, about 5 pF of unit gates) brought it back with a 25 ns time constant. The vpref diode now carries four units at four times the current, which halves the error at the strobe in a bench of the bias chain alone.
