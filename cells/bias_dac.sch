@@ -22,18 +22,18 @@ C {lab_pin.sym} -20 200 0 0 {name=l12 lab=iref}
 C {lab_pin.sym} 20 230 0 0 {name=l13 lab=vss}
 C {lab_pin.sym} 20 200 0 0 {name=l14 lab=vss}
 T {iref diode, 5 units for the 7/5 ratio} 40 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 200 0 0 {name=MREF l=1u w=56u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 200 0 0 {name=MREF l=1u w=112u ng=56 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 170 0 0 {name=l31 lab=vpref}
 C {lab_pin.sym} 240 200 0 0 {name=l32 lab=iref}
 C {lab_pin.sym} 280 230 0 0 {name=l33 lab=vss}
 C {lab_pin.sym} 280 200 0 0 {name=l34 lab=vss}
-T {iref copy, 4 x 7 units for the vpref diode} 300 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 200 0 0 {name=MPREF l=1u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {iref copy, 8 x 7 units for the vpref diode} 300 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 200 0 0 {name=MPREF l=1u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 170 0 0 {name=l59 lab=vpref}
 C {lab_pin.sym} 500 200 0 0 {name=l60 lab=vpref}
 C {lab_pin.sym} 540 230 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 540 200 0 0 {name=l62 lab=vdd}
-T {vpref diode, 4 units at 4 x the unit current: code steps kick vpref through the unit drains, and the higher gm brings it back within a strobe} 560 240 0 0 0.15 0.15 {}
+T {vpref diode, 8 units at 8 x the unit current: code steps kick vpref through the unit drains, and the higher gm brings it back within a strobe} 560 240 0 0 0.15 0.15 {}
 T {fixed units, always on} -60 290 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MFIX l=1u w=112u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l63 lab=vbias}

@@ -75,8 +75,8 @@ First review
      - medium
      - A wider DAC range, iref within 10% as a port requirement, and cal_error when the trim or a
        code ends at a rail.
-     - code_margin on the trim bench; crossings with iref at 22 uA recorded in doc/results.md; the
-       cal_error cases of ``tests/rtl/lawmix_cal_tb.sv``.
+     - code_margin on the trim bench; crossings with iref at 16, 18, 22 and 24 uA recorded in
+       doc/results.md; the cal_error cases of ``tests/rtl/lawmix_cal_tb.sv``.
    * - R8
      - The planted LO padding fault moved band by at most 0.23 dB and the model not at all.
      - high
@@ -94,8 +94,9 @@ First review
      - medium
      - Calibration runs with the tones off and no maximum step; fine steps only inside the tone
        windows.
-     - Per-bench times in the CI log (``scripts/bench_times.py``). The band rerun at a 0.5 ps step
-       is recorded in doc/results.md.
+     - Per-bench times in the CI log (``scripts/bench_times.py``). The system bench rerun at a
+       0.5 ps step inside the windows (recorded in doc/results.md) moved the gain by 0.0015 dB; the
+       band bench has not been rerun that way.
    * - R11
      - With Q peaking at 8 near 5.5 GHz, the spiral model gives Q of 6.8 at 3.1 GHz.
      - low

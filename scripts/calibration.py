@@ -146,11 +146,11 @@ wrdata calibration.txt {saves} v(cal_error)
 PINS = [f"code{bit}" for bit in BITS] + [f"trim{bit}" for bit in BITS] + ["chop", "step_on"]
 
 
-def analog_only(iref="20u", clock="{vdd}"):
+def analog_only(iref=None, clock="{vdd}"):
     """The analog circuit with its control pins on sources, so that a bench can hold any code, trim and chop."""
     lines = ["xdut vdd 0 rf_in lo_p lo_n if_p if_n iref clk cmp code4 code3 code2 code1 code0",
              "+ trim4 trim3 trim2 trim1 trim0 chop step_on lawmix_analog",
-             "vdd vdd 0 {vdd}", f"iiref 0 iref {iref}", "riref iref 0 10meg",
+             "vdd vdd 0 {vdd}", f"iiref 0 iref {iref or f'{iref_amps():g}'}", "riref iref 0 10meg",
              f"vclk clk_source 0 {clock}", "rclk clk_source clk 50", "rrf rf_in 0 50", "rlop lo_p 0 50", "rlon lo_n 0 50",
              "cifp if_p 0 150f", "cifn if_n 0 150f", "ccmp cmp 0 10f"]
     return lines + [f"v{pin} {pin} 0 0" for pin in PINS]
@@ -272,9 +272,6 @@ def strobe_samples(time, values, supply, first, last):
 RAMP_START_S = 40e-9
 RAMP_CLOCK_DELAY_S = 10e-9
 RAMP_LOW, RAMP_HIGH = 0.91, 1.09
-IREF_A = 20e-6
-
-
 def iref_amps():
     """iref of the calibration, 20 uA unless the corner sets iref_ua."""
     return float(os.environ.get("SIGNOFF_IREF_UA", "20")) * 1e-6
@@ -284,14 +281,15 @@ def ramp_iref(time, cycles):
     """iref of the offset ramp: held low, then linear over the given number of cycles."""
     stop = RAMP_START_S + cycles * CLOCK_S
     share = np.clip((np.asarray(time) - RAMP_START_S) / (stop - RAMP_START_S), 0.0, 1.0)
-    return IREF_A * (RAMP_LOW + (RAMP_HIGH - RAMP_LOW) * share)
+    return iref_amps() * (RAMP_LOW + (RAMP_HIGH - RAMP_LOW) * share)
 
 
 def ramp_body(code, trim, supply, cycles):
     stop = RAMP_START_S + (cycles + 2) * CLOCK_S
-    ramp = (f"pwl(0 0 2n {(RAMP_LOW - 1) * IREF_A:g} {RAMP_START_S:g} {(RAMP_LOW - 1) * IREF_A:g} "
-            f"{RAMP_START_S + cycles * CLOCK_S:g} {(RAMP_HIGH - 1) * IREF_A:g})")
-    lines = analog_only(iref=f"{IREF_A:g}", clock="pulse({vdd} 0 10n 0.1n 0.1n 9.9n 20n)")
+    base = iref_amps()
+    ramp = (f"pwl(0 0 2n {(RAMP_LOW - 1) * base:g} {RAMP_START_S:g} {(RAMP_LOW - 1) * base:g} "
+            f"{RAMP_START_S + cycles * CLOCK_S:g} {(RAMP_HIGH - 1) * base:g})")
+    lines = analog_only(clock="pulse({vdd} 0 10n 0.1n 0.1n 9.9n 20n)")
     lines += [f"iramp 0 iref {ramp}", ".options method=gear reltol=1e-3", ".control", "set wr_singlescale", "set wr_vecnames",
               "save v(clk) v(cmp) v(xdut.sense_p) v(xdut.sense_n) v(xdut.xcore.vbias)"]
     lines += hold(word_pins(code=code, trim=trim, step_on=1), supply)
@@ -305,7 +303,7 @@ def ramp_body(code, trim, supply, cycles):
     lines += ["op", "let d_zero = 1e3 * (v(xdut.sense_p) - v(xdut.sense_n))",
               "let cm_low = (v(xdut.sense_p) + v(xdut.sense_n)) / 2", "let vb_low = v(xdut.xcore.vbias)",
               "print d_zero", "print cm_low", "print vb_low",
-              f"alter iiref dc = {IREF_A * 1.01:g}", "op",
+              f"alter iiref dc = {base * 1.01:g}", "op",
               "let cm_high = (v(xdut.sense_p) + v(xdut.sense_n)) / 2", "let vb_high = v(xdut.xcore.vbias)",
               "print cm_high", "print vb_high", ".endc"]
     return "\n".join(lines)

@@ -41,7 +41,7 @@ vlocm comes from an rppd string (8 kohm, 0.15 mA) at 0.92 vdd with 24 pF of cap_
 
 bias_dac mirrors iref (20 uA within 10%, into the pin) into PMOS units of nominally 28 uA (7/5 of iref; the units deliver about 32 uA at tt, because they run at a larger Vsd than their reference diode) and feeds N = 7 + code of them to the mirror diode, so N runs from 7 to 38, about 0.4 to 2.2 of the typical current. The original range (12 + code units of 20 uA) ran out when rppd spread opposed the devices or iref was 10% off.
 
-The RF termination returns to vrf, which is decoupled by 10 pF and fed from vbias through 30 kohm of rppd. vbias carries the mirror diode, the replica gates and the step network. The 30 kohm (first 10 kohm) keeps the current that a code step draws from vbias into the lagging vrf small. The PMOS unit gates (vpref) are held by a diode of four units at four times the unit current, because switching units kick vpref through their drains and a one-unit diode took 25 ns to recover. Together these keep vbias within 0.2 LSB of its settled value at every decision.
+The RF termination returns to vrf, which is decoupled by 10 pF and fed from vbias through 30 kohm of rppd. vbias carries the mirror diode, the replica gates and the step network. The 30 kohm (first 10 kohm) keeps the current that a code step draws from vbias into the lagging vrf small. The PMOS unit gates (vpref) are held by a diode of eight units at eight times the unit current, because switching units kick vpref through their drains and a one-unit diode took 25 ns to recover. Together these keep vbias within 0.2 LSB of its settled value at every decision.
 
 The replica is an eighth-scale copy of one tail as two devices whose gates sit I_s R_s apart around vbias (I_s = 2 units, 64 uA at tt, so about 112 mV). Every current of the replica and the DAC comes from the same unit reference, so only ratios matter. A copy k I_s (k = 12, 24 NMOS units) is steered into one replica drain, so the drain difference is (I_a - I_b - k I_s) R_L and crosses zero where gm_rep = k / R_s, that is gm_tail = 8 k / R_s, about 55 mS at tt. step_on removes the step and the steered current. chop swaps both between the sides. trim sinks a signed current (sign and 4 bits, 7 uA steps, about 1 mV at the replica gates) from one drain. All three currents are copies from the DAC's unit reference, so the comparison does not depend on iref.
 

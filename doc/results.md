@@ -19,7 +19,27 @@ The specification's ranges allow slow devices cold, fast devices hot at low supp
 
 Every crossing keeps the code at least 2 from each rail and the replica error monotonic over the codes. The lines bench gives a ladder cutoff of at least 14.21 GHz (ff_cold_highr) and a delay spread of at most 3.3% at these crossings, s11 at most -14.2 dB, and the comparator (strongarm bench) decides within 2.3 ns at each of them.
 
-CROSSING_WHOLE
+The whole circuit was also run at the crossings where a block came closest to a limit:
+
+| run | crossing | result |
+|---|---|---|
+| system | ss_hot_lowr | code 28, gain at 5 GHz -0.40 dB, reset-code gain -1.32 dB, power 26.6 mW, tail headroom at the LO crossing -0.4 mV (row limit 50 mV, listed in signoff/pending) |
+| band | ss_hot_lowr | lowest gain -0.78 dB, ripple 0.59 dB |
+| trim | ss_hot_lowr | code 28 against a best code of 28, margin 3, settle 0.216 LSB with a four-unit vpref diode and 0.11 LSB with eight units |
+| trim | ss_cold_lowr | code 18 against 19, margin 13, settle 0.15 LSB |
+| trim | ss_cold_iref_hi | code 9 against 9, settle 0.09 LSB |
+| trim | ss_hot_iref_lo | code 17 against 18, settle 0.205 LSB with a four-unit vpref diode and 0.10 LSB with eight units |
+| system | ff_hot_low | the transient stopped with "timestep too small" 30 ns after cal_done at the bench's reltol 1e-3; at reltol 1e-4 it ran through with code 13, gain at 5 GHz -0.59 dB, reset-code gain -0.51 dB, headroom 149 mV, power 21.2 mW (listed in signoff/pending) |
+
+The headroom at ss_hot_lowr is the case the review of the plan as built predicted: low rppd raises the gm target, the tail needs more current, and its drain reaches saturation at the LO crossing. The gain still holds there, so the case is listed rather than mended in this step. The settle misses at two hot crossings were mended by the eight-unit vpref diode. Every crossing run in this table used the four-unit diode, except the two trim reruns that name eight units.
+
+## Step size in the tone windows
+
+The system bench was rerun at tt with the forced steps inside the windows cut from 2 ps to 0.5 ps (scratch copy of the deck). The calibrated gain moved from +0.4442 to +0.4427 dB and the reset-code gain from +0.9292 to +0.9288 dB, well inside the 0.05 dB that the step may cost.
+
+## Line taps driven differentially
+
+The lines bench also drives the LO and IF lines differentially and prints the tap capacitance for information. At tt and code 11 the LO taps read 509 and 514 fF (ladder cutoff 13.6 GHz) and the IF taps about 461 fF, against 424 fF with one side driven. The difference is the switch pair's Miller charge with the LO off, when both switches conduct and have gain from gate to drain. In operation the switches are hard switched and the charge lies between the two readings, so the padding is kept at the single-ended value and the case is listed in signoff/pending.
 
 ## Held code across temperature
 
