@@ -8,7 +8,7 @@ BUILD := build
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup netlist rtl system blocks unit test signoff plots clean
+.PHONY: all setup netlist rtl system blocks crossings unit test signoff plots clean
 
 all: netlist rtl
 
@@ -37,6 +37,13 @@ BLOCK_BENCHES := replica_sweep replica_offset strongarm cosim_smoke
 
 blocks: setup netlist rtl
 	@for bench in $(BLOCK_BENCHES); do signoff sim signoff/lawmix.toml $$bench --corner tt || exit 1; done
+
+# shortest benches at the crossings of the specification's ranges, outside CI
+CROSSINGS := ff_hot_low ss_hot_lowr ss_cold_lowr ff_cold_highr ss_cold_iref_hi ss_hot_iref_lo tt_iref_lo2 tt_iref_hi2
+
+crossings: setup netlist rtl
+	@for corner in $(CROSSINGS); do for bench in replica_sweep strongarm lines s11; do \
+	    signoff sim tests/cases/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; done; done
 
 unit: setup rtl
 	$(PYTHON) -m pytest -q tests

@@ -147,8 +147,9 @@ shortest simulation that shows it.
      - high
      - A second null at the coarse code found by a first search, then both chop searches (36
        cycles).
-     - The offset bench measures at the calibrated code and trim; the logic testbench checks the
-       sequence. The mismatch run at ss_cold is recorded in doc/results.md.
+     - The offset bench measures at the calibrated code and trim (sense_offset, 30 samples at tt);
+       the logic testbench checks the sequence. The mismatch run at ss_cold (sigma 0.94 mV over 9 of
+       10 samples, one stopped by the simulator) is recorded in doc/results.md and listed.
 
 Review of the plan as built
 ---------------------------

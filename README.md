@@ -7,7 +7,7 @@ lawmix is a two-cell distributed downconversion mixer for RF 3.1 to 8.7 GHz on I
 Each cell is an sg13_lv_nmos tail under an NMOS switch pair. The tail gates tap a 50 ohm single-ended RF line, the switch gates tap a 100 ohm differential LO line, and the switch drains tap a 100 ohm differential IF line. All three lines are LC ladders of half, full and half sections (1.06 nH, 424 fF per tap and side), so their section delays are equal and the IF currents of the two cells add in phase at the IF output (beta_IF = beta_RF - beta_LO, as in Design and Analysis of an Ultrawide-Band Distributed CMOS Mixer, Section II). The spirals are lumped models with a Q of 8 outside the drawn core, the terminations are rppd, and cap_cmim padding tops every tap up to 424 fF.
 
 ```
- rf_in -||- rf_a -L/2- rf_1 -L- rf_2 -L/2- rf_b -- 50 -- vrf (10 pF) -- 10k -- vbias
+ rf_in -||- rf_a -L/2- rf_1 -L- rf_2 -L/2- rf_b -- 50 -- vrf (10 pF) -- 30k -- vbias
                         |tail 1   |tail 2
  lo_p/n -||- lo_a -L/2- lo_1 -L- lo_2 -L/2- lo_b -- 50 -- vlocm (0.92 vdd, 24 pF)
                         |switches |switches
@@ -29,14 +29,14 @@ lawmix_cal (SystemVerilog) first nulls the sense chain with the step off (a sign
 | vdd, vss | supply | 1.08 to 1.32 V, one supply for analog and logic |
 | rf_in | in | 50 ohm single-ended, -20 dBm nominal, AC-coupled on chip (10 pF) |
 | lo_p, lo_n | in | 100 ohm differential, 7 dBm, AC-coupled on chip (10 pF each) |
-| if_p, if_n | out | IF line output. The line is terminated on chip at both ends (50 ohm per side to vdd at each end), so the port is a source of about 50 ohm differential at about vdd - 0.2 V. It must drive a high-impedance input of at most 150 fF per side with no DC load. A 100 ohm differential load would cost about 3.5 dB of gain. |
+| if_p, if_n | out | IF line output. The line is terminated on chip at both ends (50 ohm per side to vdd at each end), so the port is a source of about 50 ohm differential at about vdd - 0.2 V. It must drive a high-impedance input of at most 150 fF per side with no DC load. A 100 ohm differential load would cost about 3.5 dB of gain (a hand estimate, not simulated). |
 | iref | in | 20 uA within 10%, flowing into the IP from the chip's bias generator |
 | clk | in | 50 MHz calibration clock. It may stop once cal_done is high, and the code then holds. |
 | rst_n | in | Low holds the code at 16, the trim at 0 and cal_done and cal_error low, with or without a clock. Its release may be asynchronous: a synchroniser starts calibration two rising clock edges later. |
 | cal_done | out | High once the calibrated code is loaded |
 | cal_error | out | High with cal_done when the trim or a chop code ended at a rail |
 
-Keep the LO and RF quiet from reset release until cal_done and a further 1.5 us, while vrf and the tail gates settle through the 10 kohm feed.
+Keep the LO and RF quiet from reset release until cal_done and a further 1.5 us, while vrf and the tail gates settle through the 30 kohm feed (five time constants).
 
 ## Results
 

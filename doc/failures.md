@@ -53,3 +53,7 @@ A deck with `.tran` on a card and `run` in its control block ran the whole trans
 ## vbias off by 0.23 LSB at a decision (ss_hot)
 
 After the 16 to 8 step of a search, vbias sat 0.23 LSB (ss_hot) and 0.21 LSB (ss_cold) from its settled value at the strobe 10 ns later, above the 0.2 LSB row. With 10 kohm to vrf it had been 0.24 LSB at tt, and 30 kohm took the vrf share out. The rest came from vpref: switching DAC units kicked the PMOS gate line by about 2.4 mV through their drains, and the one-unit vpref diode (28 uA, about 5 pF of unit gates) brought it back with a 25 ns time constant. The vpref diode now carries eight units at eight times the current. In a bench of the bias chain alone at ss_hot the error 10 ns after the step fell from 1.2 mV to 0.5 mV with four units and 0.16 mV with eight, and eight units cost 0.2 mA.
+
+## Timestep too small at reltol 1e-3
+
+Two transients stopped with "timestep too small": the system bench at the ff_hot_low crossing (fast devices, 1.08 V, 105 C), 30 ns after cal_done, and the iref ramp of one ss_cold mismatch sample of the offset bench. Every CI corner and all 50 CI mismatch samples run through. The benches use reltol 1e-3 (with gear) because 1e-4 doubles the time of the calibration decks, which would take CI past two hours on a two-core machine. The system bench at ff_hot_low runs through at 1e-4. This is not mended yet and both cases are listed in signoff/pending.

@@ -1,6 +1,6 @@
 # Results of runs outside CI
 
-These runs back the crossings, the review cases and the block design. Each names its bench and corner. All are schematic simulations (no layout exists yet). The crossing corners are set in a scratch configuration beside the project's own, with the project's benches and cells.
+These runs back the crossings, the review cases and the block design. Each names its bench and corner. All are schematic simulations (no layout exists yet). The crossing corners are set in tests/cases/crossings.toml with the project's own benches and cells, and `make crossings` runs the shortest benches there; the whole-circuit runs at the crossings were started by hand with the same configuration (`signoff sim tests/cases/crossings.toml system --corner ss_hot_lowr`).
 
 ## Crossings
 
@@ -64,6 +64,10 @@ A cold calibration lands near code 10 and a hot one near 14, so the held cold co
 
 The LO-on gm match was taken before R_s was lowered by 3%, which moves the target and the calibrated gm together. It is the project's gm_ratio row, which stays pending until the model bench reads it in CI.
 
+## Offset at ss_cold
+
+The offset bench was run with 10 fixed-seed mismatch samples at ss_cold (`signoff sim signoff/lawmix.toml offset --corner ss_cold --samples 10`). Nine samples gave an offset after the null of sigma 0.94 mV (mean +0.25 mV) and a raw offset of sigma 4.07 mV, against 0.67 and 4.59 mV at tt over 30 samples in CI. Sample 8 stopped its iref ramp with "timestep too small" at the bench's reltol of 1e-3, so it gave no value; the case is listed in signoff/pending.
+
 ## Not run yet
 
-The 300-sample offset run for the datasheet, the offset mismatch run at ss_cold, and the band rerun at a 0.5 ps maximum step (the check that the forced 2 ps steps cost less than 0.05 dB) have not been run.
+The 300-sample offset run for the datasheet and the band rerun at a 0.5 ps step have not been run. The system bench took that check instead (above).
