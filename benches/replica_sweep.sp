@@ -31,8 +31,8 @@ btail tail_d 0 v = (v(xrep.drain_a) + v(xrep.drain_b))/2
 
 * copy of R_s
 vrs rs_top 0 1
-xrs1 rs_top rs_mid 0 rppd w={rs_half_w} l={rs_half_l} b=0 m=1
-xrs2 rs_mid 0 0 rppd w={rs_half_w} l={rs_half_l} b=0 m=1
+xrs1 rs_top rs_mid 0 rppd w={rs_half_w} l={rs_half_l} b=0
+xrs2 rs_mid 0 0 rppd w={rs_half_w} l={rs_half_l} b=0
 
 .control
 set num_threads=1
