@@ -1,6 +1,6 @@
 # lawmix architecture as built
 
-lawmix is a two-cell distributed downconversion mixer for RF 3.1 to 8.7 GHz on IHP SG13G2, with the LO 0.5 GHz below the RF and the IF at 0.5 GHz. This page describes the design as it stands in the schematics and top level, with the numbers that verification needs. Where the first build moved away from the original plan, the reason is given and doc/failures.md has the run that showed it.
+lawmix is a two-cell distributed downconversion mixer for RF 3.1 to 8.7 GHz on IHP SG13G2, with the LO 0.5 GHz below the RF and the IF at 0.5 GHz. This page describes the design as it stands in the schematics and top level, with the numbers that verification needs. Where the first build moved away from the original plan, the reason is given and doc/failures.md has the run that showed it. Measured figures name their run: "CI run" is the run that the README's results name, and the other runs are described in doc/results.md and doc/failures.md.
 
 ## Lines
 
@@ -8,14 +8,14 @@ lawmix is a two-cell distributed downconversion mixer for RF 3.1 to 8.7 GHz on I
 |---|---|---|
 | section L per side | 1.06 nH | lumped spiral model, cells/spiral.spice |
 | capacitance per tap and side | 424 fF | device and wire load, topped up by cap_cmim padding measured in place at tt and code 11 |
-| padding | 104 fF (RF), 231 fF (LO), 266 fF (IF) | the tail gate is 320 fF of the RF tap |
-| ladder cutoff 1/(pi sqrt(L C)) | 15.0 GHz at tt, 14.6 GHz lowest over corners | the row takes the largest tap of each side |
-| section delay sqrt(L C) | 21.2 ps | equal on all sides within 2% over corners |
-| spiral | L with series Rs and parallel Rp = 256 Rs | Q of 8 at 5.2 GHz, 7.0 at 3.1 and 8.7 GHz |
+| padding | 104 fF (RF), 231 fF (LO), 266 fF (IF) | the tail gate and its wiring are 320 fF of the RF tap (in-place tap reading of the lines bench at tt) |
+| ladder cutoff 1/(pi sqrt(L C)) | 15.0 GHz at tt, 14.6 GHz lowest over corners (lines bench, CI run) | the row takes the largest tap of each side |
+| section delay sqrt(L C) | 21.2 ps | equal on all sides within 2.9% over corners (lines bench, CI run) |
+| spiral | L with series Rs and parallel Rp = 256 Rs | Q of 8 at 5.2 GHz, 7.0 at 3.1 and 8.7 GHz (spiral_q bench, CI run) |
 | terminations | rppd 50 ohm a side | RF to vrf, LO to vlocm, IF at both ends to vdd |
 | DC blocks | 10 pF cap_cmim at rf_in, lo_p and lo_n | two 5 pF cells each |
 
-The -3 dB point of each side's transmission, with Q-8 spirals and the terminations, is 10.1 to 10.7 GHz. It is printed for information; the specification's cutoff is the ladder's.
+The -3 dB point of each side's transmission, with Q-8 spirals and the terminations, is 10.1 to 10.7 GHz (lines bench at the four corners, block runs before CI). It is printed for information; the specification's cutoff is the ladder's.
 
 The IF output is the far end of the IF line, terminated on chip, so the port is a source of about 50 ohm differential. The next stage must be a high-impedance input of at most 150 fF per side with no DC load.
 
@@ -25,7 +25,7 @@ Conversion gain is the IF voltage referred to the nominal 100 ohm over the avail
 
 | device | size | operating point at tt, code 11 |
 |---|---|---|
-| tail | 192 um (96 fingers of 2 um), L 0.13 um | 6.9 mA, gm about 54 mS with the LO on |
+| tail | 192 um (96 fingers of 2 um), L 0.13 um | 6.9 mA at code 11 (fixed-code gain transient at tt, a block run before R_s was lowered) |
 | switch pair | 150 um each (75 fingers), L 0.13 um | 0.5 V peak per side around vlocm |
 | mirror diode | 16 um (tail/12) | |
 | replica pair | 24 um a side (tail/8), 4 instances of 6 um each | |
@@ -33,17 +33,17 @@ Conversion gain is the IF voltage referred to the nominal 100 ohm over the avail
 | replica loads R_L | rppd about 250 ohm, 33 um2 each | |
 | step resistor R_s | rppd, about 1750 ohm at tt, centre tap on vbias | sized for +0.5 dB calibrated gain at tt |
 
-The tail was first 100 um, then 128 um. At 1.08 V and 105 C on slow devices a 128 um tail under 100 um switches peaked at 43.5 mS with the LO on, below its 48 mS target, because its drain left saturation. The 192/150 cell reaches the target there with the tail drain at about 0.5 V.
+The tail was first 100 um, then 128 um. At 1.08 V and 105 C on slow devices a 128 um tail under 100 um switches peaked at 43.5 mS with the LO on, below its 48 mS target, because its drain left saturation. The 192/150 cell reaches the target there with the tail drain at about 0.5 V (the same transient at the new sizes).
 
-vlocm comes from an rppd string (8 kohm, 0.15 mA) at 0.92 vdd with 24 pF of cap_cmim, because the LO terminations return through it. vcas is a tap of the same string. The cascode gate is set so that the gm the replica nulls matches the tail's gm with the LO on at each corner (within 1% at tt, -3% at ss_hot, +4.7% at ff_cold). Equal mean Vds, the first rule, would have needed the gate above vdd.
+vlocm comes from an rppd string (8 kohm, 0.15 mA) at 0.92 vdd with 24 pF of cap_cmim, because the LO terminations return through it. vcas is a tap of the same string. The cascode gate is set so that the gm the replica nulls matches the tail's gm with the LO on at each corner (within 1% at tt, -3% at ss_hot, +4.7% at ff_cold in the LO-on transients of doc/results.md). Equal mean Vds, the first rule, would have needed the gate above vdd.
 
 ## Calibration
 
 bias_dac mirrors iref (20 uA within 10%, into the pin) into PMOS units of nominally 28 uA (7/5 of iref; the units deliver about 32 uA at tt, because they run at a larger Vsd than their reference diode) and feeds N = 7 + code of them to the mirror diode, so N runs from 7 to 38, about 0.4 to 2.2 of the typical current. The original range (12 + code units of 20 uA) ran out when rppd spread opposed the devices or iref was 10% off.
 
-The RF termination returns to vrf, which is decoupled by 10 pF and fed from vbias through 30 kohm of rppd. vbias carries the mirror diode, the replica gates and the step network. The 30 kohm (first 10 kohm) keeps the current that a code step draws from vbias into the lagging vrf small. The PMOS unit gates (vpref) are held by a diode of eight units at eight times the unit current, because switching units kick vpref through their drains and a one-unit diode took 25 ns to recover. Together these keep vbias within 0.2 LSB of its settled value at every decision.
+The RF termination returns to vrf, which is decoupled by 10 pF and fed from vbias through 30 kohm of rppd. vbias carries the mirror diode, the replica gates and the step network. The 30 kohm (first 10 kohm) keeps the current that a code step draws from vbias into the lagging vrf small. The PMOS unit gates (vpref) are held by a diode of eight units at eight times the unit current, because switching units kick vpref through their drains and a one-unit diode took 25 ns to recover (a code-step bench of the bias chain at ss_hot, doc/failures.md). Together these keep vbias within 0.06 LSB of its settled value at every decision (trim bench, CI run).
 
-The replica is an eighth-scale copy of one tail as two devices whose gates sit I_s R_s apart around vbias (I_s = 2 units, 64 uA at tt, so about 112 mV). Every current of the replica and the DAC comes from the same unit reference, so only ratios matter. A copy k I_s (k = 12, 24 NMOS units) is steered into one replica drain, so the drain difference is (I_a - I_b - k I_s) R_L and crosses zero where gm_rep = k / R_s, that is gm_tail = 8 k / R_s, about 55 mS at tt. step_on removes the step and the steered current. chop swaps both between the sides. trim sinks a signed current (sign and 4 bits, 7 uA steps, about 1 mV at the replica gates) from one drain. All three currents are copies from the DAC's unit reference, so the comparison does not depend on iref.
+The replica is an eighth-scale copy of one tail as two devices whose gates sit I_s R_s apart around vbias (I_s = 2 units, 64 uA at tt in the replica sweep, so about 112 mV). Every current of the replica and the DAC comes from the same unit reference, so only ratios matter. A copy k I_s (k = 12, 24 NMOS units) is steered into one replica drain, so the drain difference is (I_a - I_b - k I_s) R_L and crosses zero where gm_rep = k / R_s, that is gm_tail = 8 k / R_s, about 55 mS at tt by hand from R_s. step_on removes the step and the steered current. chop swaps both between the sides. trim sinks a signed current (sign and 4 bits, 7 uA steps, about 1 mV at the replica gates in the replica offset bench at tt) from one drain. All three currents are copies from the DAC's unit reference, so the comparison does not depend on iref.
 
 The comparator is a StrongARM latch with a 40u/0.2u input pair, reset devices on all four internal nodes and a NOR SR latch. It evaluates while clk is low, so it decides on the falling edge, and the logic reads its decision at the next rising edge.
 
