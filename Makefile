@@ -8,9 +8,9 @@ BUILD := build
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup netlist rtl system blocks crossings unit test signoff plots clean
+.PHONY: all setup netlist layout extract layout-rc rtl system blocks crossings unit test signoff plots clean
 
-all: netlist rtl
+all: netlist layout rtl
 
 netlist: $(NETLISTS)
 
@@ -25,23 +25,58 @@ $(BUILD)/xschem/%.spice: cells/%.sch $(wildcard cells/*.sym)
 # the core's netlist carries its children
 $(BUILD)/xschem/lawmix_core.spice: $(SCHEMATICS)
 
+# drawn core, every size read from the netlists
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: $(BUILD)/gds/lawmix_core.gds
+
+$(BUILD)/gds/lawmix_core.gds: layout/lawmix_core.py $(NETLISTS)
+	@mkdir -p $(@D)
+	klayout -zz -r layout/lawmix_core.py > $(BUILD)/gds/lawmix_core.log 2>&1 || { cat $(BUILD)/gds/lawmix_core.log; exit 1; }
+	@grep -q '^wrote ' $(BUILD)/gds/lawmix_core.log || { cat $(BUILD)/gds/lawmix_core.log; exit 1; }
+
+# Magic's extraction (capacitance only), with the parallel fingers merged so that the benches run
+# near the schematic's speed; the replica pair keeps its fingers, each with its own mismatch draw
+extract: $(BUILD)/extracted/lawmix_core_merged.spice
+
+$(BUILD)/extracted/lawmix_core_merged.spice: $(BUILD)/gds/lawmix_core.gds scripts/merge_fingers.py
+	signoff extract layout/extract.toml lawmix_core > $(BUILD)/extracted.log 2>&1 || { cat $(BUILD)/extracted.log; exit 1; }
+	$(PYTHON) scripts/merge_fingers.py $(BUILD)/extracted/lawmix_core.spice $@ --keep xreplica_gate_a --keep xreplica_gate_b
+
+# Magic's RC extraction of the core, outside CI: wiring from the RF taps to the tail gates and the
+# vss IR drop at the ss_hot, low-rppd currents of the schematic (calibrated code 28). It writes the
+# same netlist as make extract, so the capacitance netlist is set aside and put back, and the two
+# targets must not run at the same time.
+RC_CURRENTS := --tail-ma 10.0 --replica-ma 1.56
+EXTRACTED := $(BUILD)/extracted/lawmix_core
+
+layout-rc: setup $(BUILD)/gds/lawmix_core.gds
+	@mkdir -p $(BUILD)/extracted; \
+	if [ -f $(EXTRACTED).spice ]; then mv $(EXTRACTED).spice $(EXTRACTED)_c.spice; fi; \
+	signoff extract layout/extract_rc.toml lawmix_core > $(BUILD)/extracted_rc.log 2>&1; status=$$?; \
+	if [ $$status -eq 0 ]; then mv $(EXTRACTED).spice $(EXTRACTED)_rc.spice; else rm -f $(EXTRACTED).spice; fi; \
+	if [ -f $(EXTRACTED)_c.spice ]; then mv $(EXTRACTED)_c.spice $(EXTRACTED).spice; fi; \
+	if [ $$status -ne 0 ]; then cat $(BUILD)/extracted_rc.log; exit 1; fi
+	$(PYTHON) scripts/rc_budgets.py $(EXTRACTED)_rc.spice $(RC_CURRENTS)
+
 setup:
 	$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
 
 # main job: the whole circuit from reset at the typical corner
-system: setup netlist rtl
+system: setup netlist layout extract rtl
 	signoff sim signoff/lawmix.toml system --corner tt
 
 # block design benches at the typical corner
 BLOCK_BENCHES := replica_sweep replica_offset strongarm cosim_smoke
 
-blocks: setup netlist rtl
+blocks: setup netlist layout extract rtl
 	@for bench in $(BLOCK_BENCHES); do signoff sim signoff/lawmix.toml $$bench --corner tt || exit 1; done
 
 # shortest benches at the crossings of the specification's ranges, outside CI
 CROSSINGS := ff_hot_low ss_hot_lowr ss_cold_lowr ff_cold_highr ss_cold_iref_hi ss_hot_iref_lo tt_iref_lo2 tt_iref_hi2
 
-crossings: setup netlist rtl
+crossings: setup netlist layout extract rtl
 	@for corner in $(CROSSINGS); do for bench in replica_sweep strongarm lines s11; do \
 	    signoff sim tests/cases/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; done; done
 
@@ -51,7 +86,7 @@ unit: setup rtl
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: netlist rtl
+signoff: netlist layout extract rtl
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: unit signoff
@@ -64,9 +99,10 @@ $(BUILD)/rtl/lawmix_cal.vvp: rtl/lawmix_cal.sv
 	iverilog -g2012 -o $@ $<
 
 # datasheet plot, drawn from the band runs of the last signoff run
-plots:
+plots: layout
 	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) scripts/plot_band.py $(BUILD)/signoff/lawmix doc/band_gain.png
+	klayout -zz -r scripts/plot_layout.py -rd gds=$(BUILD)/gds/lawmix_core.gds -rd out=doc/layout.png
 
 clean:
 	rm -rf $(BUILD)

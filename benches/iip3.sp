@@ -28,8 +28,13 @@ rlop lop_s lo_p 50
 vlon lon_s 0 sin(0 {-alo} 4.5e9 {on})
 rlon lon_s lo_n 50
 
-* steps of at most 2 ps, from the edges of a marker pulse on a node of its own
-vmark mark 0 pulse(0 1 {on} 2p 2p 0 4p 5500)
+* A 125 GHz marker on a node of its own holds the step to about 2 ps while its gate is high.
+* A periodic pulse would not, because ngspice sets its breakpoints for the first period only.
+vgate gate 0 pwl(0 0 {on} 0 {on+1p} 1)
+amark gate tick marker
+.model marker d_osc(cntl_array=[0 1] freq_array=[1e3 125e9] duty_cycle=0.5 init_phase=0 rise_delay=1f fall_delay=1f)
+abridge [tick] [mark] marker_level
+.model marker_level dac_bridge(out_low=0 out_high=1 t_rise=4p t_fall=4p)
 rmark mark 0 1k
 
 * next stages
@@ -42,6 +47,7 @@ cerror cal_error 0 10f
 
 .control
 set wr_singlescale
+set numdgt=12
 set wr_vecnames
 save v(if_p) v(if_n) v(cal_done)
 tran 10p 4.023u 0 50n

@@ -1,4 +1,6 @@
 replica offset: raw offset of the replica chain with the step off, referred to the replica gates
+.include ../build/xschem/bias_dac.spice
+.include ../build/xschem/replica.spice
 
 .param iref_ua = 20
 

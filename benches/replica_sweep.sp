@@ -1,4 +1,6 @@
 replica sweep: replica error over every code in both chop states
+.include ../build/xschem/bias_dac.spice
+.include ../build/xschem/replica.spice
 
 .param iref_ua = 20
 
@@ -102,10 +104,12 @@ let gm_tail = 1000 * @n.xtail.nsg13_lv_nmos[gm]
 let r_step = -1 / i(vrs)
 let gm_target = 1000 * 8 * k_ratio / r_step
 let id_tail = -1000 * i(btail)
+let step_mv = 1000 * abs(v(xrep.gate_a) - v(xrep.gate_b))
 echo "gm_tail_ms = $&gm_tail"
 echo "gm_target_ms = $&gm_target"
 echo "r_step_ohm = $&r_step"
 echo "tail_current_ma = $&id_tail"
+echo "step_mv = $&step_mv"
 echo "drain_a_v = $&v(xrep.drain_a)"
 echo "sense_p_v = $&v(sense_p)"
 .endc

@@ -1,6 +1,8 @@
 s11: RF port match at codes 0 and 31
 .include cells/spiral.spice
 .include build/xschem/lawmix_core.spice
+.include build/xschem/lo_bias.spice
+.include build/xschem/strongarm.spice
 .include top/lawmix_analog.spice
 
 .param code=0

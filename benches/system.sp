@@ -34,12 +34,14 @@ vlon2 lon_s2 lon_s1 sin(0 {alo} {flo} {off1})
 vlon3 lon_s3 lon_s2 sin(0 {-alo} {flo} {on2})
 rlon lon_s3 lo_n 50
 
-* steps of at most 2 ps inside the two tone windows, from the edges of a marker pulse on a node of its own,
-* because the step control alone can stride across a whole window of a tone that starts late in the run
-vmark mark 0 pulse(0 1 {on1} 2p 2p 0 4p 3000)
+* A 125 GHz marker on a node of its own holds the step to about 2 ps while its gate is high.
+* A periodic pulse would not, because ngspice sets its breakpoints for the first period only.
+vgate gate 0 pwl(0 0 {on1} 0 {on1+1p} 1 {on1+12.5n} 1 {on1+12.501n} 0 {on2} 0 {on2+1p} 1)
+amark gate tick marker
+.model marker d_osc(cntl_array=[0 1] freq_array=[1e3 125e9] duty_cycle=0.5 init_phase=0 rise_delay=1f fall_delay=1f)
+abridge [tick] [mark] marker_level
+.model marker_level dac_bridge(out_low=0 out_high=1 t_rise=4p t_fall=4p)
 rmark mark 0 1k
-vmark2 mark2 0 pulse(0 1 {on2} 2p 2p 0 4p 3250)
-rmark2 mark2 0 1k
 
 * next stages
 cifp if_p 0 150f
@@ -51,10 +53,10 @@ cerror cal_error 0 10f
 
 .control
 set wr_singlescale
+set numdgt=12
 set wr_vecnames
 save v(if_p) v(if_n) v(cal_done) v(cal_error) v(vdd) i(vdd)
 + v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)
-+ @n.xdut.xanalog.xcore.xcell1.xm1.nsg13_lv_nmos[vsat] @n.xdut.xanalog.xcore.xcell2.xm1.nsg13_lv_nmos[vsat]
 tran 10p 4.013u 0 50n
 meas tran vdd_level find v(vdd) at=4u
 let half = vdd_level / 2
@@ -70,15 +72,9 @@ let cal_error = error_level gt half
 let code = 16 * (code_volts4 gt half) + 8 * (code_volts3 gt half) + 4 * (code_volts2 gt half) + 2 * (code_volts1 gt half) + (code_volts0 gt half)
 meas tran supply_current avg i(vdd) from=4.002u to=4.012u
 let power_mw = -supply_current * vdd_level * 1e3
-
-* tail Vds above saturation at its lowest, which is the LO crossing
-meas tran margin1 min @n.xdut.xanalog.xcore.xcell1.xm1.nsg13_lv_nmos[vsat] from=4.002u to=4.012u
-meas tran margin2 min @n.xdut.xanalog.xcore.xcell2.xm1.nsg13_lv_nmos[vsat] from=4.002u to=4.012u
-let headroom_mv = 1e3 * (margin1 + margin2 - abs(margin1 - margin2)) / 2
 print cycles
 print cal_error
 print code
 print power_mw
-print headroom_mv
 wrdata if.txt v(if_p) v(if_n)
 .endc

@@ -263,11 +263,3 @@ C {lab_pin.sym} -20 1600 0 0 {name=l336 lab=vbias}
 C {lab_pin.sym} 20 1630 0 0 {name=l337 lab=vss}
 C {lab_pin.sym} 20 1600 0 0 {name=l338 lab=vss}
 T {tail/12, 2 um fingers like the tail, typical code 11} 40 1640 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 260 1600 0 0 {name=CWB model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 260 1570 0 0 {name=l339 lab=vbias}
-C {lab_pin.sym} 260 1630 0 0 {name=l340 lab=vss}
-T {vbias route to the core} 290 1640 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 520 1600 0 0 {name=CWP model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 520 1570 0 0 {name=l341 lab=vpref}
-C {lab_pin.sym} 520 1630 0 0 {name=l342 lab=vss}
-T {vpref route to the replica} 550 1640 0 0 0.15 0.15 {}

@@ -117,108 +117,45 @@ C {lab_pin.sym} -480 10 0 0 {name=l43 lab=vbias}
 C {lab_pin.sym} -480 70 0 0 {name=l44 lab=vrf}
 T {30 kohm so that a code step draws little current from vbias while vrf lags by 300 ns} -450 30 0 0 0.2 0.2 {}
 T {tap padding} -800 200 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} -800 300 0 0 {name=Cpad_rf_1 model=cap_cmim w=8.26e-6 l=8.26e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -800 300 0 0 {name=Cpad_rf_1 model=cap_cmim w=9.95e-6 l=9.95e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -800 270 0 0 {name=l45 lab=rf_1}
 C {lab_pin.sym} -800 330 0 0 {name=l46 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -680 300 0 0 {name=Cpad_rf_2 model=cap_cmim w=8.26e-6 l=8.26e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -680 300 0 0 {name=Cpad_rf_2 model=cap_cmim w=9.11e-6 l=9.11e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -680 270 0 0 {name=l47 lab=rf_2}
 C {lab_pin.sym} -680 330 0 0 {name=l48 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -560 300 0 0 {name=Cpad_lo_1p model=cap_cmim w=12.36e-6 l=12.36e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -560 300 0 0 {name=Cpad_lo_1p model=cap_cmim w=13.15e-6 l=13.15e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -560 270 0 0 {name=l49 lab=lo_1p}
 C {lab_pin.sym} -560 330 0 0 {name=l50 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -440 300 0 0 {name=Cpad_lo_1n model=cap_cmim w=12.36e-6 l=12.36e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -440 300 0 0 {name=Cpad_lo_1n model=cap_cmim w=13.15e-6 l=13.15e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -440 270 0 0 {name=l51 lab=lo_1n}
 C {lab_pin.sym} -440 330 0 0 {name=l52 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -320 300 0 0 {name=Cpad_lo_2p model=cap_cmim w=12.36e-6 l=12.36e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -320 300 0 0 {name=Cpad_lo_2p model=cap_cmim w=12.88e-6 l=12.88e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -320 270 0 0 {name=l53 lab=lo_2p}
 C {lab_pin.sym} -320 330 0 0 {name=l54 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -200 300 0 0 {name=Cpad_lo_2n model=cap_cmim w=12.36e-6 l=12.36e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -200 300 0 0 {name=Cpad_lo_2n model=cap_cmim w=12.88e-6 l=12.88e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -200 270 0 0 {name=l55 lab=lo_2n}
 C {lab_pin.sym} -200 330 0 0 {name=l56 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -80 300 0 0 {name=Cpad_if_1p model=cap_cmim w=13.27e-6 l=13.27e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -80 300 0 0 {name=Cpad_if_1p model=cap_cmim w=12.66e-6 l=12.66e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -80 270 0 0 {name=l57 lab=if_1p}
 C {lab_pin.sym} -80 330 0 0 {name=l58 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 40 300 0 0 {name=Cpad_if_1n model=cap_cmim w=13.27e-6 l=13.27e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 40 300 0 0 {name=Cpad_if_1n model=cap_cmim w=12.66e-6 l=12.66e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 40 270 0 0 {name=l59 lab=if_1n}
 C {lab_pin.sym} 40 330 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 160 300 0 0 {name=Cpad_if_2p model=cap_cmim w=13.27e-6 l=13.27e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 160 300 0 0 {name=Cpad_if_2p model=cap_cmim w=11.18e-6 l=11.18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 160 270 0 0 {name=l61 lab=if_2p}
 C {lab_pin.sym} 160 330 0 0 {name=l62 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 280 300 0 0 {name=Cpad_if_2n model=cap_cmim w=13.27e-6 l=13.27e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 280 300 0 0 {name=Cpad_if_2n model=cap_cmim w=11.18e-6 l=11.18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 280 270 0 0 {name=l63 lab=if_2n}
 C {lab_pin.sym} 280 330 0 0 {name=l64 lab=vss}
-T {Padding makes device + wire + padding = 424 fF a tap at tt, with the real bias
-DAC and replica at the typical calibrated code 11 and the RF and LO off. The
-device and wire part was measured in place as the tap capacitance at 1 GHz in the
-lines bench, each side driven alone: 320 fF at a tail gate, 193 fF at a switch
-gate and 158 fF at a switch drain. Only one side moves at a time, so these
-include the Miller charge from the cell's other nodes. Padding 104, 231 and
-266 fF (cmim 8.26, 12.36 and 13.27 um square). Remeasure whenever the cell,
-the bias or the vlocm decoupling changes.} -800 380 0 0 0.2 0.2 {}
-T {wire loads} -800 480 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} -800 580 0 0 {name=Cw_rf_1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -800 550 0 0 {name=l65 lab=rf_1}
-C {lab_pin.sym} -800 610 0 0 {name=l66 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -700 580 0 0 {name=Cw_rf_2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -700 550 0 0 {name=l67 lab=rf_2}
-C {lab_pin.sym} -700 610 0 0 {name=l68 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -600 580 0 0 {name=Cw_lo_1p model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -600 550 0 0 {name=l69 lab=lo_1p}
-C {lab_pin.sym} -600 610 0 0 {name=l70 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -500 580 0 0 {name=Cw_lo_1n model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -500 550 0 0 {name=l71 lab=lo_1n}
-C {lab_pin.sym} -500 610 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -400 580 0 0 {name=Cw_lo_2p model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -400 550 0 0 {name=l73 lab=lo_2p}
-C {lab_pin.sym} -400 610 0 0 {name=l74 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -300 580 0 0 {name=Cw_lo_2n model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -300 550 0 0 {name=l75 lab=lo_2n}
-C {lab_pin.sym} -300 610 0 0 {name=l76 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -200 580 0 0 {name=Cw_if_1p model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -200 550 0 0 {name=l77 lab=if_1p}
-C {lab_pin.sym} -200 610 0 0 {name=l78 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -100 580 0 0 {name=Cw_if_1n model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -100 550 0 0 {name=l79 lab=if_1n}
-C {lab_pin.sym} -100 610 0 0 {name=l80 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 580 0 0 {name=Cw_if_2p model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 550 0 0 {name=l81 lab=if_2p}
-C {lab_pin.sym} 0 610 0 0 {name=l82 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 100 580 0 0 {name=Cw_if_2n model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 100 550 0 0 {name=l83 lab=if_2n}
-C {lab_pin.sym} 100 610 0 0 {name=l84 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 580 0 0 {name=Cw_rf_a model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 200 550 0 0 {name=l85 lab=rf_a}
-C {lab_pin.sym} 200 610 0 0 {name=l86 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 580 0 0 {name=Cw_rf_b model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 300 550 0 0 {name=l87 lab=rf_b}
-C {lab_pin.sym} 300 610 0 0 {name=l88 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 580 0 0 {name=Cw_lo_ap model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 400 550 0 0 {name=l89 lab=lo_ap}
-C {lab_pin.sym} 400 610 0 0 {name=l90 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 500 580 0 0 {name=Cw_lo_an model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 500 550 0 0 {name=l91 lab=lo_an}
-C {lab_pin.sym} 500 610 0 0 {name=l92 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 580 0 0 {name=Cw_lo_bp model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 600 550 0 0 {name=l93 lab=lo_bp}
-C {lab_pin.sym} 600 610 0 0 {name=l94 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 700 580 0 0 {name=Cw_lo_bn model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 700 550 0 0 {name=l95 lab=lo_bn}
-C {lab_pin.sym} 700 610 0 0 {name=l96 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 580 0 0 {name=Cw_if_ap model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 800 550 0 0 {name=l97 lab=if_ap}
-C {lab_pin.sym} 800 610 0 0 {name=l98 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 580 0 0 {name=Cw_if_an model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 900 550 0 0 {name=l99 lab=if_an}
-C {lab_pin.sym} 900 610 0 0 {name=l100 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 580 0 0 {name=Cw_if_p model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1000 550 0 0 {name=l101 lab=if_p}
-C {lab_pin.sym} 1000 610 0 0 {name=l102 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1100 580 0 0 {name=Cw_if_n model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1100 550 0 0 {name=l103 lab=if_n}
-C {lab_pin.sym} 1100 610 0 0 {name=l104 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 580 0 0 {name=Cw_vbias model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1200 550 0 0 {name=l105 lab=vbias}
-C {lab_pin.sym} 1200 610 0 0 {name=l106 lab=vss}
+T {Padding brings each tap to 424 fF at tt in operation on the extracted core (LO
+7 dBm at 4.5 GHz, RF -20 dBm at 5.05 GHz, IF read at 0.5 GHz, calibrated code 11),
+read by the lines bench from the tap current over its voltage at the line's own
+fundamental, LO and IF differentially. Before this trim the extracted taps read
+352 and 351 fF (RF), 402 and 389 fF (LO) and 473 and 435 fF (IF). The drawn tail
+node is heavier than the schematic's, which takes Miller charge off the RF taps,
+and the IF taps carry about 67 fF of route each. The two cells differ because the
+LO phase at each cell moves its Miller charge. Remeasure whenever the cell, the
+wiring or the layout changes} -800 380 0 0 0.2 0.2 {}
 T {bias DAC and replica} 600 -900 0 0 0.3 0.3 {}
 C {bias_dac.sym} 700 -800 0 0 {name=xdac}
 C {lab_pin.sym} 620 -800 0 0 {name=l107 lab=vdd}

@@ -26,17 +26,6 @@ C {lab_pin.sym} 20 200 0 1 {name=p12 lab=vss}
 T {192 um reaches 48 mS with the LO on at ss_hot near 6.6 mA. A 128 um tail
 under 100 um switches peaked at 43.5 mS there, its drain out of saturation.
 Gate area is capped by the RF line cutoff.} 40 250 0 0 0.2 0.2 {}
-T {wire loads} 240 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 260 0 0 0 {name=C1 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 260 -30 0 0 {name=p13 lab=tail}
-C {lab_pin.sym} 260 30 0 0 {name=p14 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 340 0 0 0 {name=C2 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 340 -30 0 0 {name=p15 lab=ifp}
-C {lab_pin.sym} 340 30 0 0 {name=p16 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 420 0 0 0 {name=C3 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 0 {name=p17 lab=ifn}
-C {lab_pin.sym} 420 30 0 0 {name=p18 lab=vss}
-T {tail node joins three sources} 240 60 0 0 0.2 0.2 {}
 C {ipin.sym} -300 -100 0 0 {name=p20 lab=rf}
 C {ipin.sym} -300 -80 0 0 {name=p21 lab=lop}
 C {ipin.sym} -300 -60 0 0 {name=p22 lab=lon}

@@ -88,14 +88,6 @@ C {sg13g2_pr/rppd.sym} 260 600 0 0 {name=RLB w=6u l=5.5u model=rppd body=vss spi
 C {lab_pin.sym} 260 570 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 260 630 0 0 {name=l58 lab=sense_n}
 T {R_L} 290 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 520 600 0 0 {name=CWA model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 520 570 0 0 {name=l59 lab=sense_p}
-C {lab_pin.sym} 520 630 0 0 {name=l60 lab=vss}
-T {route to the comparator} 550 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 780 600 0 0 {name=CWB model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 780 570 0 0 {name=l61 lab=sense_n}
-C {lab_pin.sym} 780 630 0 0 {name=l62 lab=vss}
-T {route to the comparator} 810 640 0 0 0.15 0.15 {}
 T {step resistor, centre on vbias} -60 690 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=RSA w=2u l=6.48u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 770 0 0 {name=l63 lab=gate_a}
@@ -106,18 +98,18 @@ C {lab_pin.sym} 260 770 0 0 {name=l65 lab=vbias}
 C {lab_pin.sym} 260 830 0 0 {name=l66 lab=gate_b}
 T {R_s/2} 290 840 0 0 0.15 0.15 {}
 T {PMOS copies from vpref} -60 890 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MPUSH l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MPUSH l=1u w=28.35u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 0 {name=l67 lab=push}
 C {lab_pin.sym} -20 1000 0 0 {name=l68 lab=vpref}
 C {lab_pin.sym} 20 1030 0 0 {name=l69 lab=vdd}
 C {lab_pin.sym} 20 1000 0 0 {name=l70 lab=vdd}
-T {I_s push, 2 units} 40 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 1000 0 0 {name=MFEED l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {I_s push, 1.77 units: I_s R_s = 100 mV at tt} 40 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 1000 0 0 {name=MFEED l=1u w=28.35u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 970 0 0 {name=l75 lab=nref}
 C {lab_pin.sym} 240 1000 0 0 {name=l76 lab=vpref}
 C {lab_pin.sym} 280 1030 0 0 {name=l77 lab=vdd}
 C {lab_pin.sym} 280 1000 0 0 {name=l78 lab=vdd}
-T {feeds the NMOS mirror, 2 units} 300 1040 0 0 0.15 0.15 {}
+T {feeds the NMOS mirror, equal to MPUSH} 300 1040 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 1000 0 0 {name=MPA l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 970 0 0 {name=l83 lab=gate_a}
 C {lab_pin.sym} 500 1000 0 0 {name=l84 lab=push_a_n}

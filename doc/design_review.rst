@@ -235,3 +235,118 @@ who saw only the specification and that page, by reading and hand calculation.
      - The plan now states the nominal 28 uA and the measured 32 uA at tt, and that only ratios of
        the one unit reference matter.
      - The replica sweep.
+
+Review of the first build
+-------------------------
+
+After the first build the circuit, benches and logic were read as a designer reads them, with a
+few probe runs at tt on a scratch copy and the logic run alone in Icarus.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The 2 ps steps claimed inside the tone windows were not forced: ngspice sets breakpoints
+       only for a periodic pulse's first period, and a plain RC deck with the same marker took
+       steps of up to 28 ps in a later window.
+     - medium
+     - The marker is a 125 GHz d_osc, gated by a PWL with a few corners, through a dac_bridge
+       with 4 ps edges; each event is a breakpoint, so the step stays near 2.1 ps while the gate
+       is high. wrdata now writes 12 digits, since 8 digits of time at 4 us merge points 0.1 ps
+       apart. ``scripts/measure.py`` and ``scripts/lines.py`` refuse a window whose largest step
+       exceeds the bench's stated limit (2.2 ps).
+     - ``tests/test_measure.py`` and ``tests/test_lines.py`` (a coarse step in a window is
+       refused, in either window order); the step check at 5.0 and 8.7 GHz and for IIP3 in
+       doc/results.md.
+   * - D2
+     - The lines rows read the taps at 1 GHz with the LO off, one side driven. In operation the
+       RF taps read 453 and 483 fF and the RF cutoff falls to 14.1 GHz at tt, with a tap-to-tap
+       delay spread near 8%.
+     - medium
+     - The lines bench reads every tap in operation (LO 7 dBm at 4.5 GHz, RF -20 dBm at
+       5.05 GHz, a 0.5 GHz test current on the IF line) at the replica's calibrated code, from the
+       current through a 0 V probe between the tap and the core over the tap voltage, each line at
+       its own fundamental, LO and IF differentially. All ten pads were re-sized on that reading.
+     - lines_cutoff and lines_delay at every corner; the LO padding fault on lines_delay.
+   * - D3
+     - A missing iref leaves both sense nodes at vdd, so every decision is noise, and the logic
+       raises cal_error in only 35 to 180 of 200 such calibrations.
+     - medium
+     - Not fixed yet: the logic's iref check belongs to the work on the logic and its flow.
+     - Listed in signoff/pending.
+   * - D4
+     - The replica step I_s R_s was about 112 mV at tt against the 100 mV of the specification.
+     - low
+     - MPUSH and MFEED went from 32 to 28.35 um, so I_s falls by 11%. k and R_s are unchanged,
+       which keeps gm_tail = 8 k / R_s.
+     - The replica sweep prints step_mv (100.3 mV at tt).
+   * - D5
+     - The NF estimate holds the reset code at 5 GHz only.
+     - low
+     - Not fixed yet: it comes with the datasheet's NF runs.
+     - Listed in signoff/pending.
+   * - D6
+     - The gain rows hold into a high-impedance IF load only; a 100 ohm differential load costs
+       3.4 dB.
+     - medium
+     - Kept as a port requirement (README's port table). The 100 ohm figure goes into the
+       datasheet.
+     - Listed in signoff/pending with the datasheet.
+   * - D7
+     - S11 is measured with the LO off only, and the LO leaks to the IF port at about +0.8 dBm.
+     - low
+     - Not fixed yet: the operating S11 and the LO leakage come with the datasheet.
+     - Listed in signoff/pending with the datasheet.
+
+Review of the plan for the drawn core and the model
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The LO padding fault cannot move a model row: with two cells a few degrees of LO phase cost
+       the array factor less than 0.01 dB.
+     - high
+     - The padding fault is aimed at lines_delay, read tap to tap. The model's circuit fault (the
+       steered copy k I_s with half its units) comes with the model.
+     - The lo_padding_half fault in signoff/lawmix.toml. The model fault is listed in
+       signoff/pending.
+   * - L2
+     - A gate-network budget of an RC corner at three times 8.7 GHz allows 19 ohm, which costs
+       about 2 dB at 8.7 GHz, and a capacitance-only extraction shows no resistance.
+     - high
+     - At most 2 ohm from each RF tap pin to its gate fingers and at most 5 mV of IR drop to the
+       tail and replica sources, shown by an RC extraction outside CI.
+     - ``make layout-rc`` and its record in doc/results.md.
+   * - L3
+     - Headroom and the tail gm are device probes, and an extracted netlist renames its devices,
+       so one missing probe voids the whole system run.
+     - high
+     - Headroom moves into a command bench that finds the tail fingers in the netlist by their
+       nets.
+     - The headroom row on the headroom bench.
+   * - L4
+     - The array factor sinh(n gamma / 2) / sinh(gamma / 2) is 0/0 at the unit test's own known
+       answer, and a tolerance test passes on NaN.
+     - high
+     - The closed form 2 cosh(gamma / 2) for n = 2, and a NaN fails the test.
+     - Comes with the model; listed in signoff/pending.
+   * - L5
+     - The stock IHP flow repairs one corner and its clock tree breaks the fanout limit of 8.
+     - medium
+     - CORNERS = slow fast with both library lists, a hold margin, a cluster size of 8 at most and
+       the 5% derate in the SDC.
+     - Comes with the flow; listed in signoff/pending.

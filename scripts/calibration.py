@@ -109,7 +109,9 @@ def calibration_body(stop_s):
     """The whole circuit from reset with the tones off; the logic in d_cosim.
 
     Reset is held for 1.6 us so that vrf settles at the reset code, since the operating point
-    sees the logic's outputs before reset reaches them."""
+    sees the logic's outputs before reset reaches them. The clock stops high once cal_done rises,
+    as the port allows: after cal_done the sense chain sits nulled with the step off, and a latch
+    that kept deciding on that balance stopped a system run (timestep too small)."""
     saves = " ".join([VBIAS, "v(clk)", "v(cal_done)", "v(xdut.chop)", "v(xdut.step_on)"]
                      + [f"v(xdut.code{bit})" for bit in BITS] + [f"v(xdut.trim{bit})" for bit in BITS]
                      + ["v(xdut.xanalog.sense_p)", "v(xdut.xanalog.sense_n)"])
@@ -118,7 +120,8 @@ xdut vdd 0 rf_in lo_p lo_n if_p if_n iref clk rst_n cal_done cal_error lawmix
 vdd vdd 0 {{vdd}}
 iiref 0 iref {iref_amps():g}
 riref iref 0 10meg
-vclk clk_source 0 pulse({{vdd}} 0 {CLOCK_START_S:g} 0.1n 0.1n 9.9n 20n)
+vclk clk_pulse 0 pulse({{vdd}} 0 {CLOCK_START_S:g} 0.1n 0.1n 9.9n 20n)
+bclk clk_source 0 v = max(v(clk_pulse), v(cal_done))
 rclk clk_source clk 50
 vrst rst_source 0 pwl(0 0 {RELEASE_S:g} 0 {RELEASE_S + 0.1e-9:g} {{vdd}})
 rrst rst_source rst_n 1k
@@ -132,6 +135,7 @@ cerror cal_error 0 10f
 .options method=gear reltol=1e-3
 .control
 set wr_singlescale
+set numdgt=12
 set wr_vecnames
 save {saves} v(vdd) v(cal_error)
 tran 10p {stop_s:g} 0 50n
@@ -272,6 +276,7 @@ def strobe_samples(time, values, supply, first, last):
 RAMP_START_S = 40e-9
 RAMP_CLOCK_DELAY_S = 10e-9
 RAMP_LOW, RAMP_HIGH = 0.91, 1.09
+RAMP_RELTOL = 1e-4
 def iref_amps():
     """iref of the calibration, 20 uA unless the corner sets iref_ua."""
     return float(os.environ.get("SIGNOFF_IREF_UA", "20")) * 1e-6
@@ -290,7 +295,10 @@ def ramp_body(code, trim, supply, cycles):
     ramp = (f"pwl(0 0 2n {(RAMP_LOW - 1) * base:g} {RAMP_START_S:g} {(RAMP_LOW - 1) * base:g} "
             f"{RAMP_START_S + cycles * CLOCK_S:g} {(RAMP_HIGH - 1) * base:g})")
     lines = analog_only(clock="pulse({vdd} 0 10n 0.1n 0.1n 9.9n 20n)")
-    lines += [f"iramp 0 iref {ramp}", ".options method=gear reltol=1e-3", ".control", "set wr_singlescale", "set wr_vecnames",
+    # Some strobes of the ramp meet the comparator within a millivolt of its trip point. At reltol
+    # 1e-3 the step grew to 0.17 ns into such a decision and the transient stopped (timestep too
+    # small), so the ramp runs at 1e-4.
+    lines += [f"iramp 0 iref {ramp}", f".options method=gear reltol={RAMP_RELTOL:g}", ".control", "set wr_singlescale", "set numdgt=12", "set wr_vecnames",
               "save v(clk) v(cmp) v(xdut.sense_p) v(xdut.sense_n) v(xdut.xcore.vbias)"]
     lines += hold(word_pins(code=code, trim=trim, step_on=1), supply)
     for chop in (0, 1):
@@ -459,6 +467,14 @@ def command_offset(folder, header, netlist, cycles=40):
 
 
 DRIFT_TONES = ((5.0, 4.5), (8.7, 8.2))  # RF and LO in GHz
+MAX_STEP_S = 2.2e-12
+
+# A 125 GHz marker from 1 ns on holds the step near 2 ps across the bursts. A periodic pulse would
+# not, because ngspice sets its breakpoints for the first period only.
+MARKER = ["vgate gate 0 pwl(0 0 1n 0 1.001n 1)", "amark gate tick marker",
+          ".model marker d_osc(cntl_array=[0 1] freq_array=[1e3 125e9] duty_cycle=0.5 init_phase=0 rise_delay=1f fall_delay=1f)",
+          "abridge [tick] [mark] marker_level",
+          ".model marker_level dac_bridge(out_low=0 out_high=1 t_rise=4p t_fall=4p)", "rmark mark 0 1k"]
 DRIFT_BURST_NS = 12
 
 
@@ -491,8 +507,8 @@ def drift_body(code, trim, supply):
     lines += [f"brf rf_s 0 v = 0.0632456 * ({bursts(lambda tones: tones[0])})", "rrf rf_s rf_in 50",
               f"blop lop_s 0 v = {bursts(lambda tones: tones[1])}", "rlop lop_s lo_p 50",
               f"blon lon_s 0 v = -({bursts(lambda tones: tones[1])})", "rlon lon_s lo_n 50",
-              f"vmark mark 0 pulse(0 1 1n 2p 2p 0 4p {int((stop - 1) * 250)})", "rmark mark 0 1k",
-              ".options method=gear reltol=1e-3", ".control", "set wr_singlescale", "set wr_vecnames", "save v(if_p) v(if_n)"]
+              *MARKER,
+              ".options method=gear reltol=1e-3", ".control", "set wr_singlescale", "set numdgt=12", "set wr_vecnames", "save v(if_p) v(if_n)"]
     lines += hold(word_pins(code=code, trim=trim, chop=0, step_on=0), supply)
     lines += [f"tran 10p {stop + 0.5:g}n 0 50n", "wrdata if.txt v(if_p) v(if_n)", ".endc"]
     return "\n".join(lines)
@@ -500,7 +516,7 @@ def drift_body(code, trim, supply):
 
 def command_drift(folder, header, netlist):
     """Calibrate at the corner, then hold the code and take the gain at the far temperature limit."""
-    from measure import differential, gain_db, tone
+    from measure import checked_window, differential, gain_db, tone
 
     text = circuit_text(netlist, folder)
     calibrated, _, _ = calibrate(folder, header, text)
@@ -515,6 +531,7 @@ def command_drift(folder, header, netlist):
     gains = []
     for index, (rf, _) in enumerate(DRIFT_TONES):
         start = (1 + DRIFT_BURST_NS * index + 2) * 1e-9
+        checked_window(time, start, 10e-9, MAX_STEP_S)
         gains.append(gain_db(abs(tone(time, value, 0.5e9, start, 10e-9))))
         print(f"gain_{str(rf).replace('.', 'g')}_db = {gains[-1]:.4g}")
     print(f"code = {calibrated['code']}")

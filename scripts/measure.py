@@ -40,6 +40,23 @@ def read_wrdata(path, columns):
     return time, [data[:, header.index(name)] for name in columns]
 
 
+def largest_step(time, start, length):
+    """Largest time step of the simulation that overlaps a window."""
+    stop = start + length
+    inside = (time[1:] > start) & (time[:-1] < stop)
+    if not np.any(inside):
+        raise MeasureError(f"no time step falls in the window {start:g} to {stop:g} s")
+    return float(np.max(np.diff(time)[inside]))
+
+
+def checked_window(time, start, length, max_step):
+    """Refuse a window that the simulator crossed in steps longer than the bench allows."""
+    step = largest_step(time, start, length)
+    if step > max_step * (1 + 1e-6):
+        raise MeasureError(f"the window at {start:g} s holds a step of {step:g} s, over the bench's {max_step:g} s")
+    return step
+
+
 def tone(time, value, frequency, start, length):
     """Complex peak amplitude of one tone over a window of whole cycles."""
     cycles = frequency * length
@@ -81,8 +98,10 @@ def command_gain(args):
         name, _, start = entry.partition("=")
         if not name or not start:
             raise MeasureError(f"window {entry!r} is not NAME=START")
+        step = checked_window(time, float(start), args.length, args.max_step)
         amplitude = abs(tone(time, value, args.frequency, float(start), args.length))
         gains[name] = gain_db(amplitude)
+        print(f"step_ps_{name} = {1e12 * step:.4g}")
         print(f"if_mv_{name} = {1e3 * amplitude:.6g}")
         print(f"{name} = {gains[name]:.6g}")
     if args.summary:
@@ -94,6 +113,8 @@ def command_iip3(args):
     time, value = differential(args.data, args.positive, args.negative)
     low, high = sorted(args.if_tones)
     intermods = [2 * low - high, 2 * high - low]
+    step = checked_window(time, args.start, args.length, args.max_step)
+    print(f"step_ps = {1e12 * step:.4g}")
     fundamental = abs(tone(time, value, low, args.start, args.length))
     products = [abs(tone(time, value, frequency, args.start, args.length)) for frequency in intermods]
     print(f"fundamental_mv = {1e3 * fundamental:.6g}")
@@ -111,6 +132,7 @@ def main(argv=None):
         one.add_argument("--positive", default="v(if_p)")
         one.add_argument("--negative", default="v(if_n)")
         one.add_argument("--length", type=float, required=True)
+        one.add_argument("--max-step", type=float, required=True, help="largest simulation step allowed in a window, s")
     gain = sub.choices["gain"]
     gain.add_argument("--frequency", type=float, default=0.5e9)
     gain.add_argument("--window", action="append", required=True, help="FIGURE=START in seconds")

@@ -141,3 +141,15 @@ def test_temperature_is_swapped_once(tmp_path):
     header.write_text(".lib x mos_ss\n.param vdd=1.08\n")
     with pytest.raises(cal.BenchError):
         cal.with_temperature(header, 105)
+
+
+def test_ramp_runs_at_the_tighter_tolerance():
+    body = cal.ramp_body(12, -3, 1.2, 40)
+    assert body.count(".options method=gear reltol=0.0001") == 1
+    assert "reltol=1e-3" not in body
+
+
+def test_calibration_clock_stops_high_at_cal_done():
+    body = cal.calibration_body(2.5e-6)
+    assert "bclk clk_source 0 v = max(v(clk_pulse), v(cal_done))" in body
+    assert "vclk clk_pulse 0 pulse(" in body

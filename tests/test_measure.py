@@ -68,7 +68,8 @@ def test_band_worst_in_both_orders(tmp_path, capsys):
     second = np.where(time < 15e-9, high, low) * np.cos(2 * np.pi * IF * time)
     for value, order in ((first, (low, high)), (second, (high, low))):
         path = write(tmp_path / "band.txt", time, {"v(if_p)": value / 2, "v(if_n)": -value / 2})
-        assert measure.main(["gain", "--data", str(path), "--length", "10e-9", "--window", "a=2e-9", "--window", "b=18e-9", "--summary"]) == 0
+        assert measure.main(["gain", "--data", str(path), "--length", "10e-9", "--window", "a=2e-9", "--window", "b=18e-9", "--summary",
+                             "--max-step", "3e-12"]) == 0
         figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
         assert float(figures["gain_min_db"]) == pytest.approx(measure.gain_db(low), abs=1e-3)
         assert float(figures["ripple_db"]) == pytest.approx(20 * math.log10(high / low), abs=1e-3)
@@ -86,7 +87,7 @@ def test_iip3_known_ratio_in_both_orders(tmp_path, capsys, low, high):
     time = uneven_time(24e-9)
     path = write(tmp_path / "tt.txt", time, {"v(if_p)": two_tone(time, 0.03, low, high), "v(if_n)": 0 * time})
     assert measure.main(["iip3", "--data", str(path), "--length", "20e-9", "--start", "2e-9",
-                         "--if-tones", "0.5e9", "0.55e9", "--input-dbm", "-20"]) == 0
+                         "--if-tones", "0.5e9", "0.55e9", "--input-dbm", "-20", "--max-step", "3e-12"]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
     # the larger product sets IIP3: -20 + 20 log10(30 / 0.3) / 2 = 0 dBm
     assert float(figures["iip3_dbm"]) == pytest.approx(0.0, abs=0.02)
@@ -124,6 +125,47 @@ def test_window_outside_the_data_fails():
 
 def test_command_line_exit_code_on_bad_input(tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "scripts/measure.py"), "gain", "--data", str(tmp_path / "none.txt"),
-                           "--length", "10e-9", "--window", "gain_db=2e-9"], capture_output=True, text=True)
+                           "--length", "10e-9", "--window", "gain_db=2e-9", "--max-step", "2e-12"], capture_output=True, text=True)
     assert done.returncode != 0
     assert "Error" in done.stderr
+
+
+def with_gap(time, at, gap):
+    """The same time axis with every point inside one gap removed, as a coarse step would leave it."""
+    return time[(time <= at) | (time >= at + gap)]
+
+
+def test_largest_step_is_found_inside_the_window():
+    time = with_gap(uneven_time(14e-9), 6e-9, 28e-12)
+    step = measure.largest_step(time, 2e-9, 10e-9)
+    assert 28e-12 <= step < 32e-12
+    # a gap outside the window does not count
+    assert measure.largest_step(with_gap(uneven_time(14e-9), 12.5e-9, 28e-12), 2e-9, 10e-9) <= 3e-12
+
+
+def test_coarse_step_in_a_window_is_refused(tmp_path, capsys):
+    time = with_gap(uneven_time(30e-9), 20e-9, 6e-12)
+    value = 0.04 * np.cos(2 * np.pi * IF * time)
+    path = write(tmp_path / "coarse.txt", time, {"v(if_p)": value / 2, "v(if_n)": -value / 2})
+    base = ["gain", "--data", str(path), "--length", "10e-9", "--window", "a=2e-9"]
+    assert measure.main(base + ["--max-step", "3e-12"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert 2e-12 < float(figures["step_ps_a"]) * 1e-12 <= 3e-12
+    # the second window holds the 6 ps step, in either order of the windows
+    assert measure.main(base + ["--window", "b=16e-9", "--max-step", "3e-12"]) == 1
+    assert measure.main(["gain", "--data", str(path), "--length", "10e-9", "--window", "b=16e-9", "--window", "a=2e-9",
+                         "--max-step", "3e-12"]) == 1
+    assert "over the bench's" in capsys.readouterr().err
+
+
+def test_iip3_window_with_a_coarse_step_is_refused(tmp_path):
+    time = with_gap(uneven_time(24e-9), 12e-9, 10e-12)
+    path = write(tmp_path / "tt.txt", time, {"v(if_p)": two_tone(time, 0.03, 1e-4, 3e-4), "v(if_n)": 0 * time})
+    assert measure.main(["iip3", "--data", str(path), "--length", "20e-9", "--start", "2e-9",
+                         "--if-tones", "0.5e9", "0.55e9", "--input-dbm", "-20", "--max-step", "3e-12"]) == 1
+
+
+def test_missing_step_limit_fails(tmp_path):
+    path = write(tmp_path / "if.txt", uneven_time(14e-9), {"v(if_p)": uneven_time(14e-9), "v(if_n)": uneven_time(14e-9)})
+    with pytest.raises(SystemExit):
+        measure.main(["gain", "--data", str(path), "--length", "10e-9", "--window", "a=2e-9"])

@@ -86,13 +86,13 @@ schematic = "cells/spiral.spice"
 [[bench]]
 name = "system"
 deck = "benches/system.sp"
-post = "python3 scripts/measure.py gain --data $SIGNOFF_DIR/if.txt --length 10e-9 --window gain_uncal_db=1.502e-6 --window gain_db=4.002e-6"
+post = "python3 scripts/measure.py gain --data $SIGNOFF_DIR/if.txt --length 10e-9 --window gain_uncal_db=1.502e-6 --window gain_db=4.002e-6 --max-step 2.2e-12"
 minutes = 40
 
 [[bench]]
 name = "band"
 deck = "benches/band.sp"
-post = "python3 scripts/measure.py gain --data $SIGNOFF_DIR/if.txt --length 10e-9 --window gain_3g1_db=4.002e-6 --window gain_4g5_db=4.014e-6 --window gain_6g0_db=4.026e-6 --window gain_7g5_db=4.038e-6 --window gain_8g7_db=4.050e-6 --summary"
+post = "python3 scripts/measure.py gain --data $SIGNOFF_DIR/if.txt --length 10e-9 --window gain_3g1_db=4.002e-6 --window gain_4g5_db=4.014e-6 --window gain_6g0_db=4.026e-6 --window gain_7g5_db=4.038e-6 --window gain_8g7_db=4.050e-6 --summary --max-step 2.2e-12"
 minutes = 40
 
 # Calibration from reset, then the replica error of every code by .op
@@ -125,7 +125,7 @@ no_corners = "a self-checking RTL testbench in Icarus; no circuit corner bears o
 [[bench]]
 name = "iip3"
 deck = "benches/iip3.sp"
-post = "python3 scripts/measure.py iip3 --data $SIGNOFF_DIR/if.txt --start 4.002e-6 --length 20e-9 --if-tones 0.5e9 0.55e9 --input-dbm -20"
+post = "python3 scripts/measure.py iip3 --data $SIGNOFF_DIR/if.txt --start 4.002e-6 --length 20e-9 --if-tones 0.5e9 0.55e9 --input-dbm -20 --max-step 2.2e-12"
 
 [[bench]]
 name = "lines"

@@ -22,6 +22,10 @@ The replica is an eighth-scale copy of one tail as two devices whose gates sit a
 
 lawmix_cal (SystemVerilog) first nulls the sense chain with the step off (a sign decision and a 4-bit trim search), then searches the 5-bit code with the step on, nulls again at the code it found, and searches the code once in each chop state. It loads the rounded mean of the two chop codes and raises cal_done on the 36th rising clock edge after reset is released (the first two of them pass through the reset synchroniser). The second null is there because the trim is a fixed current while the pair's offset current scales with gm. cal_error is raised with cal_done when the final trim or either chop code ends at a rail, which also catches a missing iref.
 
+The core (both cells with their terminations and padding, the DC blocks, the vrf network, the replica and bias_dac) is drawn by layout/lawmix_core.py, one KLayout script that places IHP's SG13_dev PCells and draws every wire. It reads every device size from the xschem netlists, so a size changed in a schematic reaches the layout and LVS compares the two. The replica sits between the two tails with its pair units in an ABBA/BAAB common centroid, the DAC units form a common-centroid array with the vpref diode in its middle, all rppd strips share one unit width, and the LO and IF halves of each cell are mirror images. The taps are pins on the core's edge in line order, so that the three rows of lumped spirals sit outside it. The padding is trimmed on the tap capacitance read in operation on the extracted core.
+
+![Drawn core](doc/layout.png)
+
 ## Ports
 
 | port | direction | description |
@@ -75,16 +79,16 @@ The run ended SIGNOFF OPEN. Every binding row that was measured is met. The stre
 
 ## Using it
 
-The project needs ngspice 45, xschem, Icarus Verilog, Python 3 with numpy and pytest, the IHP SG13G2 kit under $PDK_ROOT, and the sign-off tool `signoff`. Only the last line SIGNOFF PASS of `signoff run` means signed off; SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending.
+The project needs ngspice 45, xschem, KLayout with its Python module, Magic and Netgen (for the extraction and LVS that `signoff` runs), Icarus Verilog, Python 3 with numpy and pytest, the IHP SG13G2 kit under $PDK_ROOT, and the sign-off tool `signoff`. Only the last line SIGNOFF PASS of `signoff run` means signed off; SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending.
 
 Two commands do all the set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make system` | netlists the schematics, builds the logic for co-simulation, and runs the whole circuit from reset at the typical corner, printing the gain at the reset code and after calibration |
+| `make system` | netlists the schematics, draws and extracts the core, builds the logic for co-simulation, and runs the whole circuit from reset at the typical corner, printing the gain at the reset code and after calibration |
 | `make test` | the project's own unit tests (measurement scripts, the logic's testbench), then `signoff run` on each configuration in signoff/ |
 
-`make blocks` runs the block-level design benches (replica sweep and offset, comparator, co-simulation smoke test) at the typical corner.
+`make layout` draws the core into build/gds/lawmix_core.gds, and `make extract` writes Magic's capacitance extraction of it with the parallel fingers merged (build/extracted/lawmix_core_merged.spice), which every bench simulates. `make layout-rc` runs an RC extraction and prints the resistance budgets of the core (wiring from each RF tap to its gate fingers, IR drop to the tail and replica sources); it is not part of CI. `make blocks` runs the block-level design benches (replica sweep and offset, comparator, co-simulation smoke test) at the typical corner.
 
 ## Files
 
@@ -92,10 +96,11 @@ Two commands do all the set-up on a fresh machine:
 |---|---|
 | cells/*.sch, cells/*.sym | leaf schematics (mixer_cell, replica, bias_dac, strongarm, lo_bias) and the core (lawmix_core) |
 | cells/spiral.spice | lumped spiral model |
+| layout/lawmix_core.py | the drawn core (KLayout script); layout/extract.toml and layout/extract_rc.toml are the extraction set-ups of `make extract` and `make layout-rc` |
 | top/ | hand-written top level: lawmix_analog.spice (core, spirals, LO bias, comparator), lawmix_cal.spice (logic in d_cosim), lawmix.spice |
 | rtl/lawmix_cal.sv | calibration logic |
 | benches/ | ngspice decks |
-| scripts/ | measurement scripts (tone amplitude, gain, IIP3; the calibration benches) |
+| scripts/ | measurement scripts (tone amplitude, gain, IIP3, line taps, headroom, resistance budgets; the calibration benches), the finger merge of the extraction, plot generators |
 | signoff/ | sign-off configuration, locked limits and open items |
-| tests/ | unit tests of the measurement scripts and the logic's testbench |
+| tests/ | unit tests of the scripts, the logic's testbench, the planted faults (tests/faults) and the project's test inputs (tests/cases) |
 | doc/ | design review table, design failures, results of runs outside CI |

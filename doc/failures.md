@@ -57,3 +57,23 @@ After the 16 to 8 step of a search, vbias sat 0.23 LSB (ss_hot) and 0.21 LSB (ss
 ## Timestep too small at reltol 1e-3
 
 Two transients stopped with "timestep too small": the system bench at the ff_hot_low crossing (fast devices, 1.08 V, 105 C), 30 ns after cal_done, and the iref ramp of one ss_cold mismatch sample of the offset bench. Every CI corner and all 50 CI mismatch samples run through. The benches use reltol 1e-3 (with gear) because 1e-4 doubles the time of the calibration decks, which would take CI past two hours on a two-core machine. The system bench at ff_hot_low runs through at 1e-4. This is not mended yet and both cases are listed in signoff/pending.
+
+## Tone windows crossed in long steps
+
+The gain benches claimed steps of at most 2 ps inside their tone windows from the edges of a periodic marker pulse, but ngspice 45 sets a pulse's breakpoints for its first period only, so later windows ran on the step control alone. The marker is now a 125 GHz d_osc gated by a PWL of a few corners, through a dac_bridge with 4 ps edges. Every event of a digital node is a breakpoint, so the step stays at 2.13 ps while the gate is high. The measurement scripts now refuse a window whose largest step exceeds the bench's stated 2.2 ps. A repeating PWL (`r=0`) also forces the steps, but it cannot be stopped between two windows.
+
+## Time points merged by wrdata
+
+With 1 ps steps the first band run at a forced step failed its own check with "time does not increase": wrdata prints 8 digits, so at 4 us two points 0.1 ps apart came out equal. The decks now `set numdgt=12`.
+
+## Tap capacitance lost in a small difference
+
+The first in-operation lines bench took each tap current as the difference of the currents through the spirals on either side, computed from the node voltages. At 0.5 GHz a spiral drops only about 0.4% of the tap voltage, so the IF taps read 386 and 477 fF, and a transient at reltol 1e-4 gave different figures again. The bench now places a 0 V probe between each tap and the core and reads the tap current directly (405 and 474 fF at tt, and 402 and 467 fF at reltol 1e-4 with twice the test current).
+
+## Extracted benches six times slower
+
+Magic's netlist of the drawn core holds one device a finger (1272 in all, 152 of them shorted dummies), and the system bench at tt ran for more than 20 minutes against 3.8 minutes on the schematic. scripts/merge_fingers.py merges each group of parallel fingers into one device with the summed width, finger count and junction areas and drops the shorted dummies, which leaves 170 devices; the system bench then ran in 3.9 minutes. The replica pair keeps its 24 fingers apart, because the kit's mismatch model draws L once an instance and not per unit of area, so one merged device would carry a larger L error than the drawn fingers. Sign-off's pex check accepts the merged netlist (it matches the schematic and keeps all of Magic's capacitance).
+
+## RF taps light on the extracted core
+
+With the padding trimmed on the schematic the extracted core read 352 and 351 fF on the RF taps at tt in operation, 73 fF low, although the RF tap wiring is only 34 fF. The drawn tail node carries far more capacitance than the schematic's 6 fF estimate, so the tail drain follows the RF less and the Miller charge on the tail gates falls. The IF taps read 473 and 435 fF with about 67 fF of route each. The pads were trimmed again on the extracted readings.
