@@ -13,7 +13,10 @@ riref iref 0 10meg
 * Reset is held for 1.6 us, so that vrf settles at the reset code (the operating point sees the
 * logic's outputs before reset reaches them). Then 45 cycles of the 50 MHz clock, resting high so
 * that the comparator sits in reset, with rising edges at 1.56 + 20 k ns.
-vclk clk_source 0 pulse({vdd} 0 1.55u 0.1n 0.1n 9.9n 20n 45)
+vclk clk_pulse 0 pulse({vdd} 0 1.55u 0.1n 0.1n 9.9n 20n 45)
+* The clock stops high at cal_done, as the port allows. The comparator would otherwise keep
+* deciding on the nulled chain, and such a decision stopped a run at fast devices, 105 C and 1.08 V.
+bclk clk_source 0 v = max(v(clk_pulse), v(cal_done))
 rclk clk_source clk 50
 vrst rst_source 0 pwl(0 0 1.605u 0 1.6051u {vdd})
 rrst rst_source rst_n 1k

@@ -625,8 +625,8 @@ def replica_mos(layout, row, device, nets, strap=False):
     vias = max(1, int((height - 0.29) / 0.5 + 1e-6) + 1)
     pitch = 0.5
     if strap:
-        # Vias fill the whole strip and the Metal2 stops 0.22 short of the drain pads,
-        # because the source contacts and Via1 are most of the pair's vss drop.
+        # Via1 over the whole strip and a plate that stops 0.22 short of the drain pads:
+        # the contacts and Via1 of the pair's sources are most of its vss drop.
         height = finger - 0.03
         vias = max(1, int((finger - 0.32) / 0.41 + 1e-6) + 1)
         pitch = math.floor((finger - 0.32) / max(1, vias - 1) / 0.005) * 0.005
@@ -787,7 +787,7 @@ def replica_pair_row(layout, pattern, devices, used):
         plates.append(replica_mos(layout, row, device, (drain, gate, device["nodes"][2]), strap=True))
     plates.append(replica_mos(layout, row, unit, (vss, vss, vss), strap=True))
 
-    # every source plate on one Metal3 strap, which the vss column meets in the middle
+    # source plates on one Metal3 strap
     replica_shape(row, REPLICA_M3, replica_box(plates[0].left, plates[0].bottom, plates[-1].right, plates[0].top))
     replica_tap(row)
     replica_ties(layout, row)
@@ -1156,7 +1156,7 @@ def draw_replica(layout, netlist=REPLICA_NETLIST):
             for ty in ys:
                 via(REPLICA_VIA3, x, ty)
 
-    # pair straps up to the vss column through a pad as tall as the row
+    # pair straps to the vss column
     for index in range(pair_rows):
         pad = replica_box(centre - REPLICA_PAIR_COLUMN / 2, row_y[index] + rows[index]["bottom"] + 0.05,
                           centre + REPLICA_PAIR_COLUMN / 2, row_y[index] + rows[index]["top"] - 0.05)
@@ -1881,7 +1881,7 @@ PART_Y = 11.2
 RF_WIDTH = 2.0
 ROUTE = 1.2
 NORTH_BAND = 5.0
-VSS_STRAP = 10.0
+VSS_STRAP = 6.0
 EDGE = 2.0
 BLOCK_GAP = 2.0
 
@@ -2031,7 +2031,8 @@ class Core:
             x1, x2 = origin + where.left, origin + where.right
             y1, y2 = PART_Y + where.bottom, PART_Y + where.top
             if name == "vss_column":
-                # Metal5 stays on the column's own footprint, clear of the pair's signal columns
+                # TopMetal2 from the band down onto the pair. Metal5 keeps to the column's
+                # footprint, off the gate columns beside it.
                 middle = (x1 + x2) / 2
                 via_stack(top, M4, TM1, x1, y1, x2, y2)
                 via_stack(top, TM1, TM2, middle - VSS_STRAP / 2, y1, middle + VSS_STRAP / 2, y2)

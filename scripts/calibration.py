@@ -276,7 +276,7 @@ def strobe_samples(time, values, supply, first, last):
 RAMP_START_S = 40e-9
 RAMP_CLOCK_DELAY_S = 10e-9
 RAMP_LOW, RAMP_HIGH = 0.91, 1.09
-RAMP_RELTOL = 1e-4
+RAMP_OPTIONS = "method=gear reltol=1e-3 trtol=1"
 def iref_amps():
     """iref of the calibration, 20 uA unless the corner sets iref_ua."""
     return float(os.environ.get("SIGNOFF_IREF_UA", "20")) * 1e-6
@@ -295,10 +295,11 @@ def ramp_body(code, trim, supply, cycles):
     ramp = (f"pwl(0 0 2n {(RAMP_LOW - 1) * base:g} {RAMP_START_S:g} {(RAMP_LOW - 1) * base:g} "
             f"{RAMP_START_S + cycles * CLOCK_S:g} {(RAMP_HIGH - 1) * base:g})")
     lines = analog_only(clock="pulse({vdd} 0 10n 0.1n 0.1n 9.9n 20n)")
-    # Some strobes of the ramp meet the comparator within a millivolt of its trip point. At reltol
-    # 1e-3 the step grew to 0.17 ns into such a decision and the transient stopped (timestep too
-    # small), so the ramp runs at 1e-4.
-    lines += [f"iramp 0 iref {ramp}", f".options method=gear reltol={RAMP_RELTOL:g}", ".control", "set wr_singlescale", "set numdgt=12", "set wr_vecnames",
+    # Some strobes of the ramp meet the comparator within a millivolt of its trip point. With the
+    # default trtol the step grew to 0.17 ns into such a decision, the Newton iteration failed and
+    # the transient stopped (timestep too small). reltol 1e-4 only moved the failure to another
+    # sample, while trtol 1 keeps the step short through every decision.
+    lines += [f"iramp 0 iref {ramp}", f".options {RAMP_OPTIONS}", ".control", "set wr_singlescale", "set numdgt=12", "set wr_vecnames",
               "save v(clk) v(cmp) v(xdut.sense_p) v(xdut.sense_n) v(xdut.xcore.vbias)"]
     lines += hold(word_pins(code=code, trim=trim, step_on=1), supply)
     for chop in (0, 1):

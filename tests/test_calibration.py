@@ -143,10 +143,10 @@ def test_temperature_is_swapped_once(tmp_path):
         cal.with_temperature(header, 105)
 
 
-def test_ramp_runs_at_the_tighter_tolerance():
+def test_ramp_runs_at_the_tighter_truncation_tolerance():
     body = cal.ramp_body(12, -3, 1.2, 40)
-    assert body.count(".options method=gear reltol=0.0001") == 1
-    assert "reltol=1e-3" not in body
+    assert body.count(".options ") == 1
+    assert ".options method=gear reltol=1e-3 trtol=1" in body
 
 
 def test_calibration_clock_stops_high_at_cal_done():

@@ -75,8 +75,13 @@ temp = 27
 params = {iref_ua = 24}
 
 [library]
-cells = ["mixer_cell", "replica", "bias_dac", "strongarm", "lo_bias", "spiral"]
+cells = ["lawmix_core", "strongarm", "lo_bias", "spiral"]
 schematic = "build/xschem/{cell}.spice"
+
+[[cell]]
+name = "lawmix_core"
+layout = "build/gds/lawmix_core.gds"
+extracted = "build/extracted/lawmix_core_merged.spice"
 
 [[cell]]
 name = "spiral"
@@ -99,21 +104,21 @@ minutes = 40
 [[bench]]
 name = "trim"
 command = "python3 scripts/calibration.py trim"
-cell = ["mixer_cell", "replica", "bias_dac", "strongarm", "lo_bias", "spiral"]
+cell = ["lawmix_core", "strongarm", "lo_bias", "spiral"]
 minutes = 20
 
 # Trip points of the sense chain in both chop states, after calibration
 [[bench]]
 name = "offset"
 command = "python3 scripts/calibration.py offset"
-cell = ["mixer_cell", "replica", "bias_dac", "strongarm", "lo_bias", "spiral"]
+cell = ["lawmix_core", "strongarm", "lo_bias", "spiral"]
 minutes = 20
 
 # Calibration at the corner, gain at the far temperature limit with the code held
 [[bench]]
 name = "drift"
 command = "python3 scripts/calibration.py drift"
-cell = ["mixer_cell", "replica", "bias_dac", "strongarm", "lo_bias", "spiral"]
+cell = ["lawmix_core", "strongarm", "lo_bias", "spiral"]
 minutes = 20
 
 # Logic alone in Icarus
@@ -130,6 +135,7 @@ post = "python3 scripts/measure.py iip3 --data $SIGNOFF_DIR/if.txt --start 4.002
 [[bench]]
 name = "lines"
 deck = "benches/lines.sp"
+post = "python3 scripts/lines.py --data $SIGNOFF_DIR/taps.txt --start 4e-9 --length 20e-9 --max-step 2.2e-12"
 
 [[bench]]
 name = "s11"

@@ -7,15 +7,15 @@ lawmix is a two-cell distributed downconversion mixer for RF 3.1 to 8.7 GHz on I
 | quantity | value | note |
 |---|---|---|
 | section L per side | 1.06 nH | lumped spiral model, cells/spiral.spice |
-| capacitance per tap and side | 424 fF | device and wire load, topped up by cap_cmim padding measured in place at tt and code 11 |
-| padding | 104 fF (RF), 231 fF (LO), 266 fF (IF) | the tail gate and its wiring are 320 fF of the RF tap (in-place tap reading of the lines bench at tt) |
-| ladder cutoff 1/(pi sqrt(L C)) | 15.0 GHz at tt, 14.6 GHz lowest over corners (lines bench, CI run) | the row takes the largest tap of each side |
-| section delay sqrt(L C) | 21.2 ps | equal on all sides within 2.9% over corners (lines bench, CI run) |
+| capacitance per tap and side | 424 fF | device and wire load, topped up by cap_cmim padding trimmed on each tap's reading in operation on the extracted core at tt |
+| padding | 149 and 124 fF (RF taps 1 and 2), 259 and 249 fF (LO), 240 and 187 fF (IF) | set per tap, because the two cells differ in operation (doc/results.md, line taps in operation) |
+| ladder cutoff 1/(pi sqrt(L C)) | 15.0 GHz at tt, 14.65 GHz lowest over corners (lines bench on the extracted core, `signoff sim` before CI) | the row takes the larger tap of each line |
+| section delay sqrt(L C) | 21.2 ps | equal on the six taps within 4.2% over corners (the same runs) |
 | spiral | L with series Rs and parallel Rp = 256 Rs | Q of 8 at 5.2 GHz, 7.0 at 3.1 and 8.7 GHz (spiral_q bench, CI run) |
 | terminations | rppd 50 ohm a side | RF to vrf, LO to vlocm, IF at both ends to vdd |
 | DC blocks | 10 pF cap_cmim at rf_in, lo_p and lo_n | two 5 pF cells each |
 
-The -3 dB point of each side's transmission, with Q-8 spirals and the terminations, is 10.1 to 10.7 GHz (lines bench at the four corners, block runs before CI). It is printed for information; the specification's cutoff is the ladder's.
+Each tap is read in operation (LO 7 dBm at 4.5 GHz, RF -20 dBm at 5.05 GHz, a 0.5 GHz test current on the IF line, the calibrated code), from the current through a 0 V probe between the tap and the core over the tap voltage at the line's own fundamental, the LO and IF lines differentially. The cutoff row takes the larger tap of each line and the delay row the spread of sqrt(L C) over the six taps, so that one low tap fails it.
 
 The IF output is the far end of the IF line, terminated on chip, so the port is a source of about 50 ohm differential. The next stage must be a high-impedance input of at most 150 fF per side with no DC load.
 
@@ -43,7 +43,7 @@ bias_dac mirrors iref (20 uA within 10%, into the pin) into PMOS units of nomina
 
 The RF termination returns to vrf, which is decoupled by 10 pF and fed from vbias through 30 kohm of rppd. vbias carries the mirror diode, the replica gates and the step network. The 30 kohm (first 10 kohm) keeps the current that a code step draws from vbias into the lagging vrf small. The PMOS unit gates (vpref) are held by a diode of eight units at eight times the unit current, because switching units kick vpref through their drains and a one-unit diode took 25 ns to recover (a code-step bench of the bias chain at ss_hot, doc/failures.md). Together these keep vbias within 0.06 LSB of its settled value at every decision (trim bench, CI run).
 
-The replica is an eighth-scale copy of one tail as two devices whose gates sit I_s R_s apart around vbias (I_s = 2 units, 64 uA at tt in the replica sweep, so about 112 mV). Every current of the replica and the DAC comes from the same unit reference, so only ratios matter. A copy k I_s (k = 12, 24 NMOS units) is steered into one replica drain, so the drain difference is (I_a - I_b - k I_s) R_L and crosses zero where gm_rep = k / R_s, that is gm_tail = 8 k / R_s, about 55 mS at tt by hand from R_s. step_on removes the step and the steered current. chop swaps both between the sides. trim sinks a signed current (sign and 4 bits, 7 uA steps, about 1 mV at the replica gates in the replica offset bench at tt) from one drain. All three currents are copies from the DAC's unit reference, so the comparison does not depend on iref.
+The replica is an eighth-scale copy of one tail as two devices whose gates sit I_s R_s apart around vbias (I_s = 1.77 units, 57 uA at tt, so that the step is 100.3 mV in the replica sweep at tt). Every current of the replica and the DAC comes from the same unit reference, so only ratios matter. A copy k I_s (k = 12, 24 NMOS units) is steered into one replica drain, so the drain difference is (I_a - I_b - k I_s) R_L and crosses zero where gm_rep = k / R_s, that is gm_tail = 8 k / R_s, about 55 mS at tt by hand from R_s. step_on removes the step and the steered current. chop swaps both between the sides. trim sinks a signed current (sign and 4 bits, 7 uA steps, about 1 mV at the replica gates in the replica offset bench at tt) from one drain. All three currents are copies from the DAC's unit reference, so the comparison does not depend on iref.
 
 The comparator is a StrongARM latch with a 40u/0.2u input pair, reset devices on all four internal nodes and a NOR SR latch. It evaluates while clk is low, so it decides on the falling edge, and the logic reads its decision at the next rising edge.
 
@@ -83,16 +83,33 @@ signoff/lawmix.toml (kind models) holds every row of the specification and the p
 
 | bench | what it runs | figures |
 |---|---|---|
-| system | whole circuit, logic in d_cosim; 5 GHz window at the reset code after 1.5 us, calibration, 5 GHz window 1.5 us after cal_done | gain_db, gain_uncal_db, power_mw, headroom_mv, cycles |
+| system | whole circuit, logic in d_cosim; 5 GHz window at the reset code after 1.5 us, calibration, 5 GHz window 1.5 us after cal_done | gain_db, gain_uncal_db, power_mw, cycles |
+| headroom | the tail fingers found in the netlist by their nets; .op sweep to the calibrated code, then LO and RF on for 8 ns | headroom_mv |
 | band | calibration, then 12 ns bursts at RF 3.1, 4.5, 6.0, 7.5 and 8.7 GHz from 1.68 us after cal_done | gain_min_db, ripple_db |
 | drift | calibration at the corner, then tones at 5.0 and 8.7 GHz with the code held at the far temperature limit | gain_min_db |
 | trim | calibration, then an .op of every code in both chop states at the final trim | cycles, code_error_lsb, code_margin, settle_lsb |
 | offset | calibration, then an iref ramp (0.91 to 1.09 over 40 cycles) in each chop state at the calibrated code and trim | offset_mv, raw_offset_mv |
-| lines | .ac of each line side single-ended, code 11 | cutoff_ghz, delay_spread_pct |
+| lines | .op sweep to the calibrated code, then a 24 ns transient in operation with a 0 V probe at every tap | cutoff_ghz, delay_spread_pct |
 | s11 | .ac of the RF port at codes 0 and 31 | s11_max_db |
 | nf | .noise of the RF path with the switches static (an estimate) | nf_ssb_db |
 | iip3 | calibration, then tones at 5.00 and 5.05 GHz, LO 4.5 GHz, 20 ns window | iip3_dbm |
 | logic | self-checking RTL testbench in Icarus | failures, unknown_outputs |
 | reset_hold | logic in d_cosim with reset held and no clock | reset_code, reset_done |
 
-Tone windows are 10 ns (20 ns for IIP3) of whole cycles after 2 ns of settling, with steps of at most 2 ps forced inside them, and the IF amplitude is a Fourier sum at 0.5 GHz. Calibration runs with the tones off and no maximum step (gear, reltol 1e-3). The project's own rows, at every corner: ladder cutoff at least 14 GHz and section delays within 5% (longest minus shortest over their mean); tail headroom at the LO crossing at least 50 mV above saturation; the calibrated code at least 2 codes from either rail; vbias at each decision within 0.2 LSB of its settled value; raw offset sigma at most 5 mV; tail gm with the LO on within 5% of 8 k / R_s.
+Tone windows are 10 ns (20 ns for IIP3) of whole cycles after 2 ns of settling, with steps of about 2.1 ps forced inside them by a gated 125 GHz digital marker (the scripts refuse a window with a step over 2.2 ps), and the IF amplitude is a Fourier sum at 0.5 GHz. Calibration runs with the tones off and no maximum step (gear, reltol 1e-3). The project's own rows, at every corner: ladder cutoff at least 14 GHz and section delays within 5% (longest minus shortest over their mean); tail headroom at the LO crossing at least 50 mV above saturation; the calibrated code at least 2 codes from either rail; vbias at each decision within 0.2 LSB of its settled value; raw offset sigma at most 5 mV; tail gm with the LO on within 5% of 8 k / R_s.
+
+## Drawn core
+
+layout/lawmix_core.py draws lawmix_core as its schematic stands: both mixer cells, the rppd terminations, the cmim padding and DC blocks, the vrf network, the replica and bias_dac. lo_bias, the comparator and the logic stay schematic or co-simulated, and the spirals stay lumped models outside the core. The core is 563.5 x 148.4 um.
+
+| matching rule | as drawn |
+|---|---|
+| tail fingers and replica units share finger width, L and orientation, the replica between the tails | 2 um fingers, L 0.13 um, vertical poly, the replica between mixer_cell 1 and mixer_cell 2 |
+| replica units in a common centroid with dummies | ABBA over BAAB, a dummy at each row end, one table in the script sets every unit's place and connections |
+| R_s, R_L and the terminations from one rppd unit | one strip width for R_s and R_L, interdigitated with dummy strips; one unit for every termination |
+| DAC units in a common-centroid array | a 7 x 7 array in a ring of dummies, the vpref diode round the one-unit bit in the middle, every group in pairs mirrored through the centre; the mirror diode on the array's axis just outside its well |
+| LO and IF halves mirror-symmetric | each mixer_cell is drawn as a half and its mirror image |
+
+The DAC sits east of mixer_cell 2 rather than under the tails, because the RF routes to the tail gates would have had to pass it and the RF tap wiring would have gone over its 37 fF budget. Every tap is a pin on the north (LO and IF) or south (RF) edge in line order.
+
+Sign-off extracts capacitance only. The benches simulate Magic's extraction with the parallel fingers merged (make extract), and the resistance budgets are shown by `make layout-rc` outside CI (doc/results.md).

@@ -35,11 +35,55 @@ The headroom at ss_hot_lowr is the case the review of the plan as built predicte
 
 ## Step size in the tone windows
 
-The system bench was rerun at tt with the forced steps inside the windows cut from 2 ps to 0.5 ps (scratch copy of the deck). The calibrated gain moved from +0.4442 to +0.4427 dB and the reset-code gain from +0.9292 to +0.9288 dB, well inside the 0.05 dB that the step may cost.
+The tone windows are held to a step of about 2.1 ps by a gated 125 GHz marker, and the measurement scripts refuse a window whose largest step exceeds 2.2 ps. The step check was run at tt on scratch copies of the decks with a 250 GHz marker, which holds the step to 1.07 ps (schematic, padding of the first in-operation trim, `signoff sim` of each deck at tt):
 
-## Line taps driven differentially
+| bench | figure | 2.13 ps | 1.07 ps |
+|---|---|---|---|
+| system | calibrated gain at 5.0 GHz | +0.698 dB | +0.696 dB |
+| system | gain at the reset code, 5.0 GHz | +1.194 dB | +1.195 dB |
+| band | gain at 3.1, 4.5, 6.0, 7.5, 8.7 GHz | +0.980, +0.664, +0.250, +0.297, -0.113 dB | +0.980, +0.663, +0.229, +0.289, -0.126 dB |
+| iip3 | IIP3 | +3.92 dBm | +3.87 dBm |
 
-The lines bench also drives the LO and IF lines differentially and prints the tap capacitance for information. At tt and code 11 the LO taps read 509 and 514 fF (ladder cutoff 13.6 GHz) and the IF taps about 461 fF, against 424 fF with one side driven. The difference is the switch pair's Miller charge with the LO off, when both switches conduct and have gain from gate to drain. In operation the switches are hard switched and the charge lies between the two readings, so the padding is kept at the single-ended value and the case is listed in signoff/pending.
+The largest move is 0.021 dB at 6.0 GHz and 0.013 dB at 8.7 GHz, inside the 0.05 dB that the step may cost, so the benches run at 2.13 ps. The band run at 1.07 ps costs about 60% more than at 2.13 ps.
+
+## Line taps in operation
+
+The lines bench reads each tap in operation: LO 7 dBm at 4.5 GHz, RF -20 dBm at 5.05 GHz, a 0.5 GHz test current on the IF line, the code held at the last code whose replica error is positive (where the search lands), from the current through a 0 V probe between the tap and the core over the tap voltage. The LO and IF lines are read differentially. The RF is kept off 5.0 GHz so that the cells' own IF product (0.55 GHz) stays out of the IF bin.
+
+| run | RF taps (fF) | LO taps (fF) | IF taps (fF) | cutoff | delay spread |
+|---|---|---|---|---|---|
+| schematic, first-cut padding, tt | 453, 483 | 417, 436 | 405, 474 | 14.06 GHz | 8.8% |
+| the same at reltol 1e-4 and twice the IF test current | 453, 483 | 417, 436 | 402, 467 | 14.07 GHz | 9.2% |
+| extracted core, padding trimmed on the schematic, tt | 352, 351 | 402, 389 | 473, 435 | | |
+| extracted core, padding trimmed on the extracted core, tt | 424, 426 | 424, 425 | 419, 420 | 14.97 GHz | 0.8% |
+| the same, ss_cold | 437, 437 | 443, 440 | 421, 407 | 14.69 GHz | 4.2% |
+| the same, ss_hot | 426, 423 | 445, 446 | 442, 437 | 14.65 GHz | 2.6% |
+| the same, ff_cold | 429, 435 | 407, 411 | 405, 418 | 14.82 GHz | 3.6% |
+
+The first two rows agree with the readings of the review of the first build. The spread over the corners comes mostly from cmim, which moves 10% with its corner and makes most of the LO and IF taps, while the RF taps are mostly tail gate. With the LO padding capacitor at half its value (the planted fault, in `signoff run signoff/lawmix.toml --only faults` before CI) the LO tap 1 reads 357 fF at tt, 67 fF low, and the delay spread is 8.6 to 11.0% over the four corners.
+
+## Extraction
+
+The benches simulate Magic's capacitance extraction of the drawn core with the parallel fingers merged (scripts/merge_fingers.py): 1272 fingers, of which 152 are shorted dummies, become 170 devices, the replica pair keeping its 24 fingers. The system bench at tt took 3.9 minutes on the merged netlist, against 3.8 minutes on the schematic, and was stopped after 20 minutes on Magic's netlist as it stands. Sign-off's pex check accepts the merged netlist.
+
+| net | extracted wiring | budget |
+|---|---|---|
+| rf_1, rf_2 | 34.2, 34.5 fF | at most 37 fF |
+| lo_1p/n, lo_2p/n | 38.3, 38.4, 37.1, 37.2 fF | |
+| if_1p/n, if_2p/n | 67.3, 67.7, 66.0, 66.4 fF | |
+
+## Resistance budgets
+
+`make layout-rc` runs Magic's RC extraction of the core and scripts/rc_budgets.py on it, with 10 mA in each tail and 1.56 mA on each replica side, the currents of the schematic at ss_hot with low rppd (calibrated code 28). On the committed layout:
+
+| budget | figure | limit |
+|---|---|---|
+| rf_1 and rf_2 pin to their 96 gate fingers, all fingers drawing equal current | 1.59 ohm each | at most 2 ohm |
+| largest single pin-to-finger resistance | 2.44 ohm each | printed, not judged |
+| IR drop from the vss pin to the tail sources | 2.5 to 4.2 mV | at most 5 mV |
+| IR drop to the replica pair sources | 1.5 to 2.3 mV | at most 5 mV |
+
+The first drawing gave 8.7 to 10.9 mV at the replica sources, most of it in a single 5 um feed from the vss band. A TopMetal strap from the band over the pair and a wider vss column took it to 2.3 mV. Magic puts each tail's 96 gate fingers on two nodes, so the spread of resistance along the fingers is not in these figures, and the vss reference is the label at the middle of the south band.
 
 ## Held code across temperature
 
