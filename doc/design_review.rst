@@ -330,14 +330,16 @@ Review of the plan for the drawn core and the model
      - high
      - At most 2 ohm from each RF tap pin to its gate fingers and at most 5 mV of IR drop to the
        tail and replica sources, shown by an RC extraction outside CI.
-     - ``make layout-rc`` and its record in doc/results.md.
+     - ``make layout-rc`` and its record in doc/results.md: 1.59 ohm from each RF tap pin to its
+       fingers, at most 4.2 mV to the tail sources and 2.3 mV to the replica sources.
    * - L3
      - Headroom and the tail gm are device probes, and an extracted netlist renames its devices,
        so one missing probe voids the whole system run.
      - high
      - Headroom moves into a command bench that finds the tail fingers in the netlist by their
        nets.
-     - The headroom row on the headroom bench.
+     - The headroom row on the headroom bench (scripts/headroom.py, with unit tests on a flat and
+       a hierarchical netlist).
    * - L4
      - The array factor sinh(n gamma / 2) / sinh(gamma / 2) is 0/0 at the unit test's own known
        answer, and a tolerance test passes on NaN.

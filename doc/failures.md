@@ -54,9 +54,21 @@ A deck with `.tran` on a card and `run` in its control block ran the whole trans
 
 After the 16 to 8 step of a search, vbias sat 0.23 LSB (ss_hot) and 0.21 LSB (ss_cold) from its settled value at the strobe 10 ns later, above the 0.2 LSB row. With 10 kohm to vrf it had been 0.24 LSB at tt, and 30 kohm took the vrf share out. The rest came from vpref: switching DAC units kicked the PMOS gate line by about 2.4 mV through their drains, and the one-unit vpref diode (28 uA, about 5 pF of unit gates) brought it back with a 25 ns time constant. The vpref diode now carries eight units at eight times the current. In a bench of the bias chain alone at ss_hot the error 10 ns after the step fell from 1.2 mV to 0.5 mV with four units and 0.16 mV with eight, and eight units cost 0.2 mA.
 
-## Timestep too small at reltol 1e-3
+## Timestep too small in the offset ramp
 
-Two transients stopped with "timestep too small": the system bench at the ff_hot_low crossing (fast devices, 1.08 V, 105 C), 30 ns after cal_done, and the iref ramp of one ss_cold mismatch sample of the offset bench. Every CI corner and all 50 CI mismatch samples run through. The benches use reltol 1e-3 (with gear) because 1e-4 doubles the time of the calibration decks, which would take CI past two hours on a two-core machine. The system bench at ff_hot_low runs through at 1e-4. This is not mended yet and both cases are listed in signoff/pending.
+The offset bench at ss_cold stopped the iref ramp of one mismatch sample with "timestep too small" at reltol 1e-3 (sample 8 on the netlists of the first build, sample 3 after the replica step changed). A waveform dump of the failing ramp showed the step growing from 5 ps to 0.17 ns through a comparator decision on 0.6 mV, 0.99 ns after the falling clock edge, where the Newton iteration failed and the step collapsed. The clock edges were already breakpoints. reltol 1e-4 mended that sample but failed another once the padding changed, while trtol 1 keeps the step short through every decision, so the ramp deck now runs with trtol 1. All 10 samples run (`signoff sim` of the offset bench at ss_cold, `--samples 10`, on the schematics).
+
+## Timestep too small after cal_done
+
+The system bench at fast devices, 105 C and 1.08 V stopped 71 ns after cal_done. After cal_done the step is off and the trim is nulled, so the comparator sees about 0.1 mV, and the bench kept clocking it for nine more cycles; the latch failed while resolving from that balance 1.6 ns after a falling edge (trtol 1 failed at the same moment, so the step control is not the cause). Those decisions serve nothing, since the logic holds its result and the port lets the clock stop once cal_done is high. The calibration deck and the system, band and iip3 benches now hold the clock high from cal_done on, which also made a calibration run about three times faster.
+
+## Tail out of saturation at the slow hot crossing
+
+Low rppd raises the gm target, so slow devices at 105 C and 1.08 V need 10.2 mA in the tail (code 28), with a saturation voltage of 285 mV. At the LO crossing each switch carries half of it with a Vgs of 0.72 V, so the tail drain sits at 277 mV and the tail of cell 2 leaves saturation. Raising vlocm helps but reaches only 49 mV with vlocm at the supply, and it costs the fast hot corner up to 0.44 dB of gain. This is not mended. A fix needs a lower switch Vgs or tail saturation voltage (wider devices, with the padding and the layout redone) or a vlocm that follows the tail current and the switch threshold.
+
+## Gain short at the fast hot crossing
+
+Fast devices at 105 C and 1.08 V calibrate to the target gm, but the switch pair passes 0.57 dB less of the tail's RF current to the IF than at tt, and the tail's gm with the LO on falls 0.23 dB further below its DC value. The gain falls further when vlocm rises and gains 0.13 dB when it drops 35 mV, which suggests that the low-threshold switches run into triode near the LO peaks. vlocm can't drop further without taking the hot headroom below its row, so this is not mended.
 
 ## Tone windows crossed in long steps
 

@@ -1,6 +1,6 @@
 # Results of runs outside CI
 
-These runs back the crossings, the review cases and the block design. Each names its bench and corner. All are schematic simulations (no layout exists yet). The crossing corners are set in tests/cases/crossings.toml with the project's own benches and cells, and `make crossings` runs the shortest benches there; the whole-circuit runs at the crossings were started by hand with the same configuration (`signoff sim tests/cases/crossings.toml system --corner ss_hot_lowr`).
+These runs back the crossings, the review cases, the drawn core and the block design. Each names its bench and corner, and says whether it ran on the schematics or on the extracted core. The crossing table below and the sense-chain runs were made on the schematics before the core was drawn. The crossing corners are set in tests/cases/crossings.toml with the project's own benches and cells, and `make crossings` runs the shortest benches there; the whole-circuit runs at the crossings were started by hand with the same configuration (`signoff sim tests/cases/crossings.toml system --corner ss_hot_lowr`).
 
 ## Crossings
 
@@ -110,8 +110,23 @@ The LO-on gm match was taken before R_s was lowered by 3%, which moves the targe
 
 ## Offset at ss_cold
 
-The offset bench was run with 10 fixed-seed mismatch samples at ss_cold (`signoff sim signoff/lawmix.toml offset --corner ss_cold --samples 10`). Nine samples gave an offset after the null of sigma 0.94 mV (mean +0.25 mV) and a raw offset of sigma 4.07 mV, against 0.67 and 4.59 mV at tt over 30 samples in CI. Sample 8 stopped its iref ramp with "timestep too small" at the bench's reltol of 1e-3, so it gave no value; the case is listed in signoff/pending.
+The offset bench was run with 10 fixed-seed mismatch samples at ss_cold on the schematics with the ramp at trtol 1 (`signoff sim` of the offset bench with `--samples 10`, a scratch configuration with the ss_cold corner of signoff/lawmix.toml). All 10 samples ran: offset after the null sigma 0.671 mV (mean +0.18 mV), raw offset sigma 3.99 mV (mean +0.88 mV), codes 9 to 12 and trims -9 to +5. Before the trtol change one sample of ten stopped its ramp with "timestep too small".
+
+## Crossing cases
+
+The two cases of the crossings that were not mended are rows of signoff/crossings.toml, which runs the system and headroom benches on the drawn core at ff_hot_low (fast devices, 1.08 V, 105 C) and ss_hot_lowr (slow devices, 1.08 V, 105 C, low rppd) in CI. Each row carries three recorded attempts (doc/attempts), made with a fixed-code LO-on deck on the schematics:
+
+| attempt | headroom at ss_hot_lowr, code 28 | 5 GHz gain at ff_hot_low, code 14 |
+|---|---|---|
+| as built | -6 mV | -0.22 dB |
+| vlocm 35 mV lower | | -0.09 dB |
+| vlocm 35 mV higher | 20 mV | -0.46 dB |
+| vlocm 67 mV higher | 44 mV | -0.65 dB |
+| vlocm at the supply | 49 mV | -0.66 dB |
+| switches of 200 um, LO and IF padding reduced (scratch core) | 16 mV | -0.16 dB |
+
+These fixed-code gains compare the attempts with one another only. On the drawn core, with the padding trimmed on the extracted readings, the crossing configuration gives a calibrated 5 GHz gain of -0.23 dB at ff_hot_low (code 14) and -0.15 dB at ss_hot_lowr (code 28), inside the window, and a headroom of 134.5 mV at ff_hot_low and -7.3 mV at ss_hot_lowr (the first CI run of the drawn core, on a clean clone of c170b3e). An earlier run of the same configuration on Magic's unmerged netlist of the core as drawn before the padding was trimmed on the extracted readings gave -1.04 and -0.89 dB. The gain case is therefore mended, while no share of vdd for vlocm serves the headroom at both hot corners, so the headroom row is listed in signoff/pending as out of reach for this cell.
 
 ## Not run yet
 
-The 300-sample offset run for the datasheet and the band rerun at a 0.5 ps step have not been run. The system bench took that check instead (above).
+The 300-sample offset run for the datasheet has not been run.
