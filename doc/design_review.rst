@@ -352,3 +352,76 @@ Review of the plan for the drawn core and the model
      - CORNERS = slow fast with both library lists, a hold margin, a cluster size of 8 at most and
        the 5% derate in the SDC.
      - Comes with the flow; listed in signoff/pending.
+
+Review of the plan with the drawn core
+--------------------------------------
+
+The drawn core moved the DAC beside the second cell, set the padding per tap and merged the
+extracted fingers for simulation, so the plan as built (doc/architecture.md) was reviewed again by a
+reviewer who saw only the specification and that page, by reading and hand calculation. The cases
+below are as the reviewer worked them; none of them has been rerun yet, and each is listed in
+signoff/pending until its run exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - vrf carries the 10 pF RF DC block as well as its own 10 pF, so its time constant through
+       30 kohm is about 0.63 us, and 1.5 us after cal_done about 9% of a code step is left (about
+       -0.2 to -0.3 dB at ss_hot from code 16 to 27).
+     - medium
+     - Not fixed yet: a longer quiet time or a network sized with the DC block counted.
+     - To come: the gain benches print vrf - vbias at each window, at ss_hot and ff_cold.
+   * - E2
+     - The settle row (0.2 LSB, about 0.7 mV of vbias at N = 36) is near what the calibration
+       deck resolves at reltol 1e-3 with no maximum step.
+     - medium
+     - Not fixed yet: a settle reading at a tighter tolerance.
+     - To come: settle_lsb at reltol 1e-4 and 1e-5 at ss_hot, agreeing within 0.02 LSB.
+   * - E3
+     - No CI bench applies the iref tolerance that the DAC range was sized for; the code margin
+       at 18 uA with slow devices hot is shown only by the crossings outside CI.
+     - medium
+     - Not fixed yet: iref of 18 uA at ss_hot and 22 uA at ff_cold in the trim bench.
+     - The replica sweep at the crossings with 16 to 24 uA (doc/results.md); a CI row is to come.
+   * - E4
+     - With the code held after calibration the tail current follows iref alone, so gain drifts
+       with temperature after cal_done, and iref's temperature law is not stated.
+     - medium
+     - The held-code case is the temperature_drift row (calibration at one limit, gain at the
+       other, iref constant); iref's law for the integrator is to be stated in the datasheet.
+     - temperature_drift at every corner.
+   * - E5
+     - gm = 8 k / R_s depends on the kI_s / I_s ratio and on R_s against the terminations, which
+       have no matching rule of their own in the drawing, and the 7-unit fixed DAC group has one
+       unit off the centre.
+     - medium
+     - Not fixed yet: R_s from termination units and the step and steered copies in one
+       common-centroid group.
+     - To come: gm_ratio in the mismatch run, with the model bench.
+   * - E6
+     - Capacitance-only extraction hides source degeneration of the tail, which calibration does
+       not see (0.5 ohm costs about 0.24 dB).
+     - medium
+     - The tail source IR drop is held to 5 mV at 10 mA (under 0.5 ohm) by the RC run.
+     - ``make layout-rc`` (doc/results.md); a gain run on the RC netlist is to come.
+   * - E7
+     - The power margin rests on a tail current quoted before R_s changed, and the replica stays
+       biased after cal_done.
+     - low
+     - The supply power row holds at tt on the extracted core; turning the replica off after
+       cal_done is not done.
+     - supply_power on the system bench.
+   * - E8
+     - At low codes the offset ramp (iref 0.91 to 1.09) spans only about one code either way, so
+       a chop state could find no trip point.
+     - low
+     - The bench fails when no trip is found; a ramp centred on each chop state's trip is not
+       done.
+     - sense_offset and raw_offset (30 samples at tt).
