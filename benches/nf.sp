@@ -51,7 +51,7 @@ set num_threads=1
 op
 echo "gate_on = $&v(xdut.lo_1p)"
 echo "gate_off = $&v(xdut.lo_1n)"
-echo "tail_drain = $&v(xdut.xcore.xcell1.tail)"
+echo "tail_drain = $&v(xdut.xcore.xcell1_tail)"
 
 * F at 290 K from the input-referred density, the source resistor taken noiseless
 noise v(if_p,if_n) vsrf lin 57 3.1e9 8.7e9

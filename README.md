@@ -44,38 +44,41 @@ Keep the LO and RF quiet from reset release until cal_done and a further 1.5 us,
 
 ## Results
 
-All figures below come from the CI run (`bash .ci/run`, which runs `signoff run signoff/lawmix.toml`) on a clean clone of commit d56efe9 on 2026-12-21, on the schematics with estimated wire loads. No layout exists yet, so none of them is an extracted figure. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives worst case), ss_hot (1.08 V, 105 C, passives worst case) and ff_cold (1.32 V, -40 C, passives best case).
+All figures below come from the CI run (`bash .ci/run`, which runs `signoff run` on signoff/lawmix.toml, signoff/lawmix_core.toml and signoff/crossings.toml) on a clean clone of commit 4ff2725 on 2026-12-22. Every bench simulated the drawn core extracted with capacitance only (Magic's extraction with the parallel fingers merged, make extract), with lo_bias, the comparator and the logic as schematic or co-simulated blocks and the spirals as lumped models. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives worst case), ss_hot (1.08 V, 105 C, passives worst case) and ff_cold (1.32 V, -40 C, passives best case).
 
-| figure | limit | tt | ss_cold | ss_hot | ff_cold |
+| figure (extracted core) | limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| calibrated gain at RF 5 GHz, dB (system) | -0.5 to 1.5 | +0.44 | +0.39 | -0.12 | +0.96 |
-| lowest calibrated gain of the five RF points, dB (band) | at least -2 | -0.14 | -0.32 | -0.83 | +0.46 |
-| gain ripple over the five points, dB (band) | at most 3 | 1.11 | 1.64 | 1.40 | 0.80 |
-| gain at the reset code 16, dB (system, stretch) | -0.5 to 1.5 | +0.93 | +1.00 | -0.39 | +1.75 |
-| calibrated code (trim) | | 11 | 10 | 15 | 10 |
-| code error against the replica's own best code, LSB (trim) | at most 2 | 1 | 1 | 1 | 1 |
+| calibrated gain at RF 5 GHz, dB (system) | -0.5 to 1.5 | +0.62 | +0.73 | +0.04 | +1.17 |
+| lowest calibrated gain of the five RF points, dB (band) | at least -2 | -0.40 | -0.36 | -1.06 | +0.26 |
+| gain ripple over the five points, dB (band) | at most 3 | 1.45 | 1.90 | 1.72 | 1.09 |
+| gain at the reset code 16, dB (system, stretch) | -0.5 to 1.5 | +1.19 | +1.18 | -0.27 | +2.08 |
+| calibrated code (trim) | | 11 | 11 | 15 | 10 |
+| code error against the replica's own best code, LSB (trim) | at most 2 | 1 | 0 | 1 | 1 |
 | clock cycles from reset release to cal_done (trim) | at most 40 | 36 | 36 | 36 | 36 |
 | vbias at a decision, LSB from settled (trim) | at most 0.2 | 0.05 | 0.04 | 0.06 | 0.05 |
-| RF port S11, dB (s11) | at most -7 | -17.0 | -15.5 | -16.8 | -16.5 |
-| supply power, calibrated, LO on, mW (system) | at most 27 at tt | 21.8 | | | |
-| tail headroom at the LO crossing, mV (system) | at least 50 | 219 | 118 | 88 | 326 |
-| ladder cutoff, lowest side, GHz (lines) | at least 14 | 14.99 | 14.59 | 14.66 | 14.91 |
-| section delay spread, % (lines) | at most 5 | 0.04 | 1.08 | 2.76 | 2.87 |
-| gain with the code held at the far temperature limit, dB (drift) | at least -2 | -1.07 | -1.77 | +0.70 | -1.19 |
-| SSB noise figure, estimate from .noise, dB (nf, stretch) | at most 12 | 8.4 | 7.8 | 9.7 | 7.4 |
-| IIP3, dBm (iip3, stretch) | at least 0 | +4.0 | | | |
+| RF port S11, dB (s11) | at most -7 | -16.4 | -15.2 | -15.7 | -15.8 |
+| supply power, calibrated, LO on, mW (system) | at most 27 at tt | 21.5 | | | |
+| tail headroom at the LO crossing, mV (headroom) | at least 50 | 213 | 105 | 81 | 320 |
+| ladder cutoff, lowest line, GHz (lines) | at least 14 | 14.97 | 14.69 | 14.65 | 14.82 |
+| section delay spread over the six taps, % (lines) | at most 5 | 0.83 | 4.10 | 2.63 | 3.61 |
+| gain with the code held at the far temperature limit, dB (drift) | at least -2 | -1.37 | -1.90 | +0.53 | -1.29 |
+| IIP3, dBm (iip3, stretch) | at least 0 | +3.1 | | | |
 
-| mismatch run at tt (fixed seeds) | limit | result |
+| mismatch run at tt on the extracted core (fixed seeds) | limit | result |
 |---|---|---|
 | code error, 20 samples (trim) | at most 2 LSB in every sample | 0 or 1 |
-| sense chain offset after the null, referred to the replica gates, 30 samples (offset) | sigma at most 1 mV | 0.67 mV |
-| the same before the null (offset) | sigma at most 5 mV | 4.59 mV |
+| sense chain offset after the null, referred to the replica gates, 30 samples (offset) | sigma at most 1 mV | 0.61 mV |
+| the same before the null (offset) | sigma at most 5 mV | 3.11 mV |
+
+The drawn core alone (signoff/lawmix_core.toml) has zero DRC errors and an LVS match, and its RF port S11 with the lumped spirals, the LO bias and the comparator is at most -15.2 dB over the four corners. Its three planted faults are caught: the comparator inputs swapped (calibration_code), one LO padding capacitor at half value (lines_delay) and a replica unit in the other half's place of the common centroid (lvs). At the two crossings of signoff/crossings.toml the calibrated 5 GHz gain is -0.23 dB (fast devices, 1.08 V, 105 C) and -0.15 dB (slow devices, 1.08 V, 105 C, low rppd), and the tail headroom is 134.5 and -7.3 mV.
 
 ![Calibrated gain over the band](doc/band_gain.png)
 
-The plot is drawn by scripts/plot_band.py (`make plots`) from the band runs of the same CI run. The CI run took 20 minutes on 8 cores (about 150 CPU-minutes, most of it the 30 offset and 20 trim mismatch samples); its log lists the time of every bench run.
+The plot is drawn by scripts/plot_band.py (`make plots`) from the band runs of the same CI run, and doc/layout.png by scripts/plot_layout.py. The SSB noise-figure estimate (stretch row) gave no value in that run, because its bench still named the tail node by its schematic path; with the flat name it reads 8.2 dB at tt on the extracted core (`signoff sim signoff/lawmix.toml nf --corner tt`).
 
-The run ended SIGNOFF OPEN. Every binding row that was measured is met. The stretch row of the reset-code gain misses at ff_cold (+1.75 dB against +1.5 dB), which is the spread that calibration removes. The rows still open are those of parts not built yet (the real-number model and its gm_ratio, the OpenROAD flow of the logic), listed with the drawn core and the planted faults in signoff/pending. Runs outside CI (crossings, the held code across temperature, the block benches) are in doc/results.md, and the design failures met on the way in doc/failures.md.
+The run took 36 minutes on 8 cores, and the bench times it printed add up to 226 CPU-minutes (offset 85, band 40, trim 37, system and the crossings' system 27, drift 14, lines 13). Both are over the project's aims of 30 minutes and 180 CPU-minutes, so a 2-core machine would need about two hours; this is listed in signoff/pending.
+
+lawmix.toml ended SIGNOFF OPEN with 23 of its 28 rows met and the five open rows those of parts not built yet (the real-number model with its gm_ratio, the OpenROAD flow of the logic). lawmix_core.toml ended SIGNOFF PASS. crossings.toml ended SIGNOFF OPEN, because the headroom at slow devices, 105 C, 1.08 V and low rppd is out of reach for this cell (three recorded attempts in doc/attempts). The stretch row of the reset-code gain misses at ff_cold (+2.08 dB against +1.5 dB), which is the spread that calibration removes. Runs outside CI (crossings, the step check of the tone windows, the line taps in operation, the resistance budgets) are in doc/results.md, and the design failures met on the way in doc/failures.md.
 
 ## Using it
 

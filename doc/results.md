@@ -125,7 +125,7 @@ The two cases of the crossings that were not mended are rows of signoff/crossing
 | vlocm at the supply | 49 mV | -0.66 dB |
 | switches of 200 um, LO and IF padding reduced (scratch core) | 16 mV | -0.16 dB |
 
-These fixed-code gains compare the attempts with one another only. On the drawn core, with the padding trimmed on the extracted readings, the crossing configuration gives a calibrated 5 GHz gain of -0.23 dB at ff_hot_low (code 14) and -0.15 dB at ss_hot_lowr (code 28), inside the window, and a headroom of 134.5 mV at ff_hot_low and -7.3 mV at ss_hot_lowr (the first CI run of the drawn core, on a clean clone of c170b3e). An earlier run of the same configuration on Magic's unmerged netlist of the core as drawn before the padding was trimmed on the extracted readings gave -1.04 and -0.89 dB. The gain case is therefore mended, while no share of vdd for vlocm serves the headroom at both hot corners, so the headroom row is listed in signoff/pending as out of reach for this cell.
+These fixed-code gains compare the attempts with one another only. On the drawn core, with the padding trimmed on the extracted readings, the crossing configuration gives a calibrated 5 GHz gain of -0.23 dB at ff_hot_low (code 14) and -0.15 dB at ss_hot_lowr (code 28), inside the window, and a headroom of 134.5 mV at ff_hot_low and -7.3 mV at ss_hot_lowr (CI run on a clean clone of 4ff2725). An earlier run of the same configuration on Magic's unmerged netlist of the core as drawn before the padding was trimmed on the extracted readings gave -1.04 and -0.89 dB. The gain case is therefore mended, while no share of vdd for vlocm serves the headroom at both hot corners, so the headroom row is listed in signoff/pending as out of reach for this cell.
 
 ## Not run yet
 
