@@ -21,28 +21,31 @@ rclk clk_source clk 50
 vrst rst_source 0 pwl(0 0 1.605u 0 1.6051u {vdd})
 rrst rst_source rst_n 1k
 
-* RF -20 dBm from 50 ohm and LO 7 dBm from 100 ohm differential, one 12 ns burst per frequency
+* RF -20 dBm from 50 ohm and LO 7 dBm from 100 ohm differential, one burst per frequency, read
+* from 2 ns after its start. The IF window must hold whole cycles of the LO and RF that leak into
+* the IF: 4 ns does at 4.5, 6.0 and 7.5 GHz (6 ns bursts), while 3.1 and 8.7 GHz need 10 ns
+* (12 ns bursts), since 2.6 and 8.2 GHz complete whole cycles only in multiples of 10 ns.
 .param arf=0.0632456 alo=1.0
 brf rf_s 0 v = {arf} * (
 + sin(2*pi*3.1e9*(time-4000n))*(u(time-4000n)-u(time-4012n)) +
-+ sin(2*pi*4.5e9*(time-4012n))*(u(time-4012n)-u(time-4024n)) +
-+ sin(2*pi*6.0e9*(time-4024n))*(u(time-4024n)-u(time-4036n)) +
-+ sin(2*pi*7.5e9*(time-4036n))*(u(time-4036n)-u(time-4048n)) +
-+ sin(2*pi*8.7e9*(time-4048n))*(u(time-4048n)-u(time-4060n)))
++ sin(2*pi*4.5e9*(time-4012n))*(u(time-4012n)-u(time-4018n)) +
++ sin(2*pi*6.0e9*(time-4018n))*(u(time-4018n)-u(time-4024n)) +
++ sin(2*pi*7.5e9*(time-4024n))*(u(time-4024n)-u(time-4030n)) +
++ sin(2*pi*8.7e9*(time-4030n))*(u(time-4030n)-u(time-4042n)))
 rrf rf_s rf_in 50
 blop lop_s 0 v = {alo} * (
 + sin(2*pi*2.6e9*(time-4000n))*(u(time-4000n)-u(time-4012n)) +
-+ sin(2*pi*4.0e9*(time-4012n))*(u(time-4012n)-u(time-4024n)) +
-+ sin(2*pi*5.5e9*(time-4024n))*(u(time-4024n)-u(time-4036n)) +
-+ sin(2*pi*7.0e9*(time-4036n))*(u(time-4036n)-u(time-4048n)) +
-+ sin(2*pi*8.2e9*(time-4048n))*(u(time-4048n)-u(time-4060n)))
++ sin(2*pi*4.0e9*(time-4012n))*(u(time-4012n)-u(time-4018n)) +
++ sin(2*pi*5.5e9*(time-4018n))*(u(time-4018n)-u(time-4024n)) +
++ sin(2*pi*7.0e9*(time-4024n))*(u(time-4024n)-u(time-4030n)) +
++ sin(2*pi*8.2e9*(time-4030n))*(u(time-4030n)-u(time-4042n)))
 rlop lop_s lo_p 50
 blon lon_s 0 v = {-alo} * (
 + sin(2*pi*2.6e9*(time-4000n))*(u(time-4000n)-u(time-4012n)) +
-+ sin(2*pi*4.0e9*(time-4012n))*(u(time-4012n)-u(time-4024n)) +
-+ sin(2*pi*5.5e9*(time-4024n))*(u(time-4024n)-u(time-4036n)) +
-+ sin(2*pi*7.0e9*(time-4036n))*(u(time-4036n)-u(time-4048n)) +
-+ sin(2*pi*8.2e9*(time-4048n))*(u(time-4048n)-u(time-4060n)))
++ sin(2*pi*4.0e9*(time-4012n))*(u(time-4012n)-u(time-4018n)) +
++ sin(2*pi*5.5e9*(time-4018n))*(u(time-4018n)-u(time-4024n)) +
++ sin(2*pi*7.0e9*(time-4024n))*(u(time-4024n)-u(time-4030n)) +
++ sin(2*pi*8.2e9*(time-4030n))*(u(time-4030n)-u(time-4042n)))
 rlon lon_s lo_n 50
 
 * A 125 GHz marker on a node of its own holds the step to about 2 ps while its gate is high.
@@ -67,7 +70,7 @@ set wr_singlescale
 set numdgt=12
 set wr_vecnames
 save v(if_p) v(if_n) v(cal_done) v(vdd)
-tran 10p 4.061u 0 50n
+tran 10p 4.043u 0 50n
 meas tran vdd_level find v(vdd) at=4u
 let half = vdd_level / 2
 meas tran t_done when v(cal_done)=$&half rise=1

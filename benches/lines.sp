@@ -5,11 +5,13 @@ lines: tap capacitance of the three lines in operation, at the replica's calibra
 * supply, reference and calibration controls, set from the control section
 vsup vdd 0 {vdd}
 iiref vdd iref 20u
-vc4 code4 0 0
-vc3 code3 0 0
-vc2 code2 0 0
-vc1 code1 0 0
-vc0 code0 0 0
+* the code pins decode one voltage, so that one dc sweep steps the code
+vsel sel 0 0
+bc4 code4 0 v = {vdd} * (floor(v(sel) / 16 + 0.01) - 2 * floor(v(sel) / 32 + 0.01))
+bc3 code3 0 v = {vdd} * (floor(v(sel) / 8 + 0.01) - 2 * floor(v(sel) / 16 + 0.01))
+bc2 code2 0 v = {vdd} * (floor(v(sel) / 4 + 0.01) - 2 * floor(v(sel) / 8 + 0.01))
+bc1 code1 0 v = {vdd} * (floor(v(sel) / 2 + 0.01) - 2 * floor(v(sel) / 4 + 0.01))
+bc0 code0 0 v = {vdd} * (floor(v(sel) + 0.01) - 2 * floor(v(sel) / 2 + 0.01))
 vt4 trim4 0 0
 vt3 trim3 0 0
 vt2 trim2 0 0
@@ -96,25 +98,39 @@ op
 let level = v(vdd)
 setplot const
 let vdd_level = op1.level
-let err = vector(32)
-let diff0 = vector(32)
 let code = 0
 
-* replica error over every code with the step on, as the search sees it
+* replica error over every code with the step on, as the search sees it: one dc sweep of the
+* code in each chop state, each point starting from the one before
 alter vstep dc = vdd_level
-while code < 32
-  alter vc0 dc = vdd_level * (code - 2*floor(code/2))
-  alter vc1 dc = vdd_level * (floor(code/2) - 2*floor(code/4))
-  alter vc2 dc = vdd_level * (floor(code/4) - 2*floor(code/8))
-  alter vc3 dc = vdd_level * (floor(code/8) - 2*floor(code/16))
-  alter vc4 dc = vdd_level * floor(code/16)
-  alter vchop dc = 0
-  op
-  let diff0[code] = v(sense_p) - v(sense_n)
-  alter vchop dc = vdd_level
-  op
-  let err[code] = (diff0[code] - (v(sense_p) - v(sense_n))) / 2
-  let code = code + 1
+alter vchop dc = 0
+dc vsel 0 31 1
+let diff0 = v(sense_p) - v(sense_n)
+let read0 = 16 * (v(code4) gt vdd_level / 2) + 8 * (v(code3) gt vdd_level / 2) + 4 * (v(code2) gt vdd_level / 2) + 2 * (v(code1) gt vdd_level / 2) + (v(code0) gt vdd_level / 2)
+setplot const
+let diff0 = dc1.diff0
+let read0 = dc1.read0
+alter vchop dc = vdd_level
+dc vsel 0 31 1
+let err = (const.diff0 - (v(sense_p) - v(sense_n))) / 2
+let read1 = 16 * (v(code4) gt vdd_level / 2) + 8 * (v(code3) gt vdd_level / 2) + 4 * (v(code2) gt vdd_level / 2) + 2 * (v(code1) gt vdd_level / 2) + (v(code0) gt vdd_level / 2)
+setplot const
+let err = dc2.err
+let read1 = dc2.read1
+
+* the code read back at every point of both sweeps must be the point's own
+let misread = 0
+let i = 0
+while i < 32
+  if (const.read0[i] ne i) or (const.read1[i] ne i)
+    let misread = misread + 1
+  end
+  let i = i + 1
+end
+echo "code_misread = $&misread"
+if misread > 0
+  echo "the code pins did not hold the swept code"
+  quit 1
 end
 
 * The search lands on the last code whose error is still positive, so that code is held.
@@ -131,11 +147,7 @@ rusage time
 
 alter vstep dc = 0
 alter vchop dc = 0
-alter vc0 dc = vdd_level * (held - 2*floor(held/2))
-alter vc1 dc = vdd_level * (floor(held/2) - 2*floor(held/4))
-alter vc2 dc = vdd_level * (floor(held/4) - 2*floor(held/8))
-alter vc3 dc = vdd_level * (floor(held/8) - 2*floor(held/16))
-alter vc4 dc = vdd_level * floor(held/16)
+alter vsel dc = held
 
 save v(rf_1) v(rf_2) v(lo_1p) v(lo_1n) v(lo_2p) v(lo_2n) v(if_1p) v(if_1n) v(if_2p) v(if_2n)
 + i(vprf_1) i(vprf_2) i(vplo_1p) i(vplo_1n) i(vplo_2p) i(vplo_2n) i(vpif_1p) i(vpif_1n) i(vpif_2p) i(vpif_2n)

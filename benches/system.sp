@@ -21,9 +21,11 @@ rclk clk_source clk 50
 vrst rst_source 0 pwl(0 0 1.605u 0 1.6051u {vdd})
 rrst rst_source rst_n 1k
 
-* RF -20 dBm from 50 ohm and LO 7 dBm from 100 ohm differential, gated in whole cycles
+* RF -20 dBm from 50 ohm and LO 7 dBm from 100 ohm differential, gated in whole cycles: a 6 ns
+* burst at the reset code and one after calibration, each read over 4 ns from 2 ns after its start
+* (whole cycles of the 0.5 GHz IF and of the 4.5 and 5 GHz tones that leak into it)
 .param frf=5e9 flo=4.5e9 arf=0.0632456 alo=1.0
-.param on1=1.5u off1=1.52u on2=4u
+.param on1=1.5u off1=1.506u on2=4u
 vrf1 rf_s1 0 sin(0 {arf} {frf} {on1})
 vrf2 rf_s2 rf_s1 sin(0 {-arf} {frf} {off1})
 vrf3 rf_s3 rf_s2 sin(0 {arf} {frf} {on2})
@@ -39,7 +41,7 @@ rlon lon_s3 lo_n 50
 
 * A 125 GHz marker on a node of its own holds the step to about 2 ps while its gate is high.
 * A periodic pulse would not, because ngspice sets its breakpoints for the first period only.
-vgate gate 0 pwl(0 0 {on1} 0 {on1+1p} 1 {on1+12.5n} 1 {on1+12.501n} 0 {on2} 0 {on2+1p} 1)
+vgate gate 0 pwl(0 0 {on1} 0 {on1+1p} 1 {on1+6.5n} 1 {on1+6.501n} 0 {on2} 0 {on2+1p} 1)
 amark gate tick marker
 .model marker d_osc(cntl_array=[0 1] freq_array=[1e3 125e9] duty_cycle=0.5 init_phase=0 rise_delay=1f fall_delay=1f)
 abridge [tick] [mark] marker_level
@@ -58,9 +60,9 @@ cerror cal_error 0 10f
 set wr_singlescale
 set numdgt=12
 set wr_vecnames
-save v(if_p) v(if_n) v(cal_done) v(cal_error) v(vdd) i(vdd)
+save v(if_p) v(if_n) v(cal_done) v(cal_error) v(vdd) i(vdd) v(xdut.xanalog.xcore.vrf) v(xdut.xanalog.xcore.vbias)
 + v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)
-tran 10p 4.013u 0 50n
+tran 10p 4.0065u 0 50n
 meas tran vdd_level find v(vdd) at=4u
 let half = vdd_level / 2
 meas tran t_done when v(cal_done)=$&half rise=1
@@ -73,11 +75,20 @@ meas tran code_volts1 find v(xdut.code1) at=4u
 meas tran code_volts0 find v(xdut.code0) at=4u
 let cal_error = error_level gt half
 let code = 16 * (code_volts4 gt half) + 8 * (code_volts3 gt half) + 4 * (code_volts2 gt half) + 2 * (code_volts1 gt half) + (code_volts0 gt half)
-meas tran supply_current avg i(vdd) from=4.002u to=4.012u
+meas tran supply_current avg i(vdd) from=4.002u to=4.006u
+* vrf against vbias at the start of each window: what the RF tail gates still lack of the code held (review case E1)
+meas tran vrf_uncal find v(xdut.xanalog.xcore.vrf) at=1.502u
+meas tran vbias_uncal find v(xdut.xanalog.xcore.vbias) at=1.502u
+meas tran vrf_cal find v(xdut.xanalog.xcore.vrf) at=4.002u
+meas tran vbias_cal find v(xdut.xanalog.xcore.vbias) at=4.002u
+let vrf_lag_uncal_mv = 1e3 * (vrf_uncal - vbias_uncal)
+let vrf_lag_mv = 1e3 * (vrf_cal - vbias_cal)
 let power_mw = -supply_current * vdd_level * 1e3
 print cycles
 print cal_error
 print code
 print power_mw
+print vrf_lag_uncal_mv
+print vrf_lag_mv
 wrdata if.txt v(if_p) v(if_n)
 .endc

@@ -376,14 +376,19 @@ signoff/pending until its run exists.
        30 kohm is about 0.63 us, and 1.5 us after cal_done about 9% of a code step is left (about
        -0.2 to -0.3 dB at ss_hot from code 16 to 27).
      - medium
-     - Not fixed yet: a longer quiet time or a network sized with the DC block counted.
-     - To come: the gain benches print vrf - vbias at each window, at ss_hot and ff_cold.
+     - Measured, not fixed: the system bench prints vrf - vbias at each window; at ss_hot
+       +0.46 mV at the calibrated window (one code from reset) and -15.9 mV at the reset-code
+       window, which the reset-code gain (stretch) is read through. A longer reset hold or a
+       network sized with the DC block counted is not done.
+     - system bench (vrf_lag_mv, vrf_lag_uncal_mv) at every corner; signoff/pending.
    * - E2
      - The settle row (0.2 LSB, about 0.7 mV of vbias at N = 36) is near what the calibration
        deck resolves at reltol 1e-3 with no maximum step.
      - medium
-     - Not fixed yet: a settle reading at a tighter tolerance.
-     - To come: settle_lsb at reltol 1e-4 and 1e-5 at ss_hot, agreeing within 0.02 LSB.
+     - Read at four tolerances at ss_hot: 0.0586, 0.0602, 0.0639 and 0.0653 LSB at reltol 2e-3,
+       1e-3, 1e-4 and 1e-5, with the same code and trim, so the reading is not near the
+       deck's resolution; the calibration decks run at 2e-3 since.
+     - doc/results.md (review cases E1 and E2), scratch runs outside CI.
    * - E3
      - No CI bench applies the iref tolerance that the DAC range was sized for; the code margin
        at 18 uA with slow devices hot is shown only by the crossings outside CI.
@@ -422,6 +427,7 @@ signoff/pending until its run exists.
      - At low codes the offset ramp (iref 0.91 to 1.09) spans only about one code either way, so
        a chop state could find no trip point.
      - low
-     - The bench fails when no trip is found; a ramp centred on each chop state's trip is not
-       done.
+     - The ramp is now centred on the .op zero of the replica error at the calibrated code and
+       covers 4 mV at the drains either way (2.4 mV at the gates) whatever the code; the bench
+       still fails when no trip is found.
      - sense_offset and raw_offset (30 samples at tt).

@@ -105,6 +105,12 @@ def need(found, *names):
 
 # stimulus
 
+# The calibration decks of the trim, offset and drift benches run at reltol 2e-3: at ss_hot the
+# code, trim and cycles are the same at 2e-3, 1e-3, 1e-4 and 1e-5, and settle reads 0.0586,
+# 0.0602, 0.0639 and 0.0653 LSB (doc/results.md), while 2e-3 takes about 18% less time.
+CALIBRATION_OPTIONS = "method=gear reltol=2e-3"
+
+
 def calibration_body(stop_s):
     """The whole circuit from reset with the tones off; the logic in d_cosim.
 
@@ -132,7 +138,7 @@ cifp if_p 0 150f
 cifn if_n 0 150f
 cdone cal_done 0 10f
 cerror cal_error 0 10f
-.options method=gear reltol=1e-3
+.options {CALIBRATION_OPTIONS}
 .control
 set wr_singlescale
 set numdgt=12
@@ -178,21 +184,48 @@ def word_pins(code=None, trim=None, chop=None, step_on=None):
     return pins
 
 
+def code_select(supply_param="{vdd}"):
+    """The code pins on B sources that decode the voltage of vsel (0 to 31), so that one dc sweep steps the code.
+
+    Each point of a dc sweep starts from the one before, where 64 separate .op each stepped gmin from scratch."""
+    lines = ["vsel sel 0 0"]
+    for bit in BITS:
+        weight = 2 ** int(bit)
+        lines.append(f"bcode{bit} code{bit} 0 v = {supply_param} * (floor(v(sel) / {weight} + 0.01) - 2 * floor(v(sel) / {2 * weight} + 0.01))")
+    return lines
+
+
 def sweep_body(trim, supply, codes=range(32)):
-    """One .op for each code in both chop states, step on, at the calibrated trim."""
-    lines = analog_only()
+    """The replica chain at every code in both chop states, step on, at the calibrated trim: one dc sweep of the code per chop state."""
+    codes = list(codes)
+    if codes != list(range(codes[0], codes[-1] + 1)) or not 0 <= codes[0] <= codes[-1] <= 31:
+        raise BenchError("the sweep takes a run of consecutive codes within 0 to 31")
+    lines = [line for line in analog_only() if not line.startswith(tuple(f"vcode{bit} " for bit in BITS))]
+    lines += code_select()
     lines += [".control"]
     lines += hold(word_pins(trim=trim, step_on=1), supply)
-    for code in codes:
-        lines += hold(word_pins(code=code), supply)
-        for chop in (0, 1):
-            lines += hold(word_pins(chop=chop), supply)
-            lines.append("op")
-            lines.append(f"let d_{code}_{chop} = 1e3 * (v(xdut.sense_p) - v(xdut.sense_n))")
-            lines.append(f"let vb_{code}_{chop} = v(xdut.xcore.vbias)")
-            lines.append(f"print d_{code}_{chop} vb_{code}_{chop}")
+    for chop in (0, 1):
+        lines += hold(word_pins(chop=chop), supply)
+        lines += [f"dc vsel {codes[0]} {codes[-1]} 1",
+                  f"let d_all = 1e3 * (v(xdut.sense_p) - v(xdut.sense_n))",
+                  f"let vb_all = v(xdut.xcore.vbias)",
+                  "let code_all = " + " + ".join(f"{2 ** int(bit)} * (v(code{bit}) gt {supply / 2:g})" for bit in BITS)]
+        # read in the plot of this sweep, before the next one makes its own
+        for index, code in enumerate(codes):
+            lines += [f"let d_{code}_{chop} = d_all[{index}]", f"let vb_{code}_{chop} = vb_all[{index}]",
+                      f"let code_read_{code}_{chop} = code_all[{index}]",
+                      f"print d_{code}_{chop} vb_{code}_{chop} code_read_{code}_{chop}"]
     lines += [".endc"]
     return "\n".join(lines)
+
+
+def check_sweep_codes(found, codes=range(32)):
+    """The code that the decoder set at each point of the sweep must be the code that the point is named for."""
+    for code in codes:
+        for chop in (0, 1):
+            read = need(found, f"code_read_{code}_{chop}")[0]
+            if read != code:
+                raise BenchError(f"the sweep point of code {code} (chop {chop}) held code {read:g}")
 
 
 def code_to_bits(code):
@@ -275,25 +308,67 @@ def strobe_samples(time, values, supply, first, last):
 
 RAMP_START_S = 40e-9
 RAMP_CLOCK_DELAY_S = 10e-9
-RAMP_LOW, RAMP_HIGH = 0.91, 1.09
 RAMP_OPTIONS = "method=gear reltol=1e-3 trtol=1"
+# The ramp covers the replica error e from +SPAN to -SPAN mV at the drains about the iref where the
+# .op reading puts e at zero, in RAMP_CYCLES strobes (0.5 mV apart). 4 mV at the drains is 2.4 mV
+# at the replica gates, four times the chain's offset sigma after the null; a chain whose trip
+# falls outside the ramp fails the bench.
+RAMP_CYCLES = 16
+RAMP_SPAN_MV = 4.0
+PREDICT_SHARE = 0.03  # iref moved by 3% either way for the .op reading of e against iref
+
+
 def iref_amps():
     """iref of the calibration, 20 uA unless the corner sets iref_ua."""
     return float(os.environ.get("SIGNOFF_IREF_UA", "20")) * 1e-6
 
 
-def ramp_iref(time, cycles):
-    """iref of the offset ramp: held low, then linear over the given number of cycles."""
+def ramp_iref(time, cycles, low, high):
+    """iref of the offset ramp in amps: held at low, then linear to high over the given number of cycles."""
     stop = RAMP_START_S + cycles * CLOCK_S
     share = np.clip((np.asarray(time) - RAMP_START_S) / (stop - RAMP_START_S), 0.0, 1.0)
-    return iref_amps() * (RAMP_LOW + (RAMP_HIGH - RAMP_LOW) * share)
+    return low + (high - low) * share
 
 
-def ramp_body(code, trim, supply, cycles):
+def predict_body(code, trim, supply):
+    """.op of the chain with the step on at the held code and trim, in both chop states, at iref moved either way."""
+    base = iref_amps()
+    lines = analog_only()
+    lines += [".control"]
+    lines += hold(word_pins(code=code, trim=trim, step_on=1), supply)
+    for index, share in enumerate((-PREDICT_SHARE, PREDICT_SHARE)):
+        lines.append(f"alter iiref dc = {base * (1 + share):g}")
+        for chop in (0, 1):
+            lines += hold(word_pins(chop=chop), supply)
+            lines += ["op", f"let d_{index}_{chop} = 1e3 * (v(xdut.sense_p) - v(xdut.sense_n))", f"print d_{index}_{chop}"]
+    lines += [".endc"]
+    return "\n".join(lines)
+
+
+def ramp_range(drains):
+    """iref range (A) of the ramp from the .op reading {(index, chop): drain difference in mV}.
+
+    e = (D0 - D1) / 2 is taken as linear in iref between the two readings; the range spans
+    e = +RAMP_SPAN_MV to -RAMP_SPAN_MV about its zero."""
+    base = iref_amps()
+    irefs = [base * (1 - PREDICT_SHARE), base * (1 + PREDICT_SHARE)]
+    errors = [(drains[(index, 0)] - drains[(index, 1)]) / 2 for index in (0, 1)]
+    slope = (errors[1] - errors[0]) / (irefs[1] - irefs[0])  # mV per A
+    if not np.isfinite(slope) or abs(slope) * base < 1.0:
+        raise BenchError(f"the replica error moves {slope * base:.3g} mV for a 100% change of iref, too little to ramp")
+    zero = irefs[0] - errors[0] / slope
+    half = RAMP_SPAN_MV / abs(slope)
+    low, high = zero - half, zero + half
+    if low <= 0:
+        raise BenchError(f"the ramp would start at {low:g} A")
+    return low, high
+
+
+def ramp_body(code, trim, supply, cycles, low, high):
     stop = RAMP_START_S + (cycles + 2) * CLOCK_S
     base = iref_amps()
-    ramp = (f"pwl(0 0 2n {(RAMP_LOW - 1) * base:g} {RAMP_START_S:g} {(RAMP_LOW - 1) * base:g} "
-            f"{RAMP_START_S + cycles * CLOCK_S:g} {(RAMP_HIGH - 1) * base:g})")
+    ramp = (f"pwl(0 0 2n {low - base:g} {RAMP_START_S:g} {low - base:g} "
+            f"{RAMP_START_S + cycles * CLOCK_S:g} {high - base:g})")
     lines = analog_only(clock="pulse({vdd} 0 10n 0.1n 0.1n 9.9n 20n)")
     # Some strobes of the ramp meet the comparator within a millivolt of its trip point. With the
     # default trtol the step grew to 0.17 ns into such a decision, the Newton iteration failed and
@@ -318,7 +393,7 @@ def ramp_body(code, trim, supply, cycles):
     return "\n".join(lines)
 
 
-def ramp_strobes(time, values, supply, cycles):
+def ramp_strobes(time, values, supply, cycles, low, high):
     """(iref, drain difference in mV, decision) at each strobe of the ramp; the decision is read before the next strobe."""
     clock = values["v(clk)"]
     falling = np.where((clock[:-1] > supply / 2) & (clock[1:] <= supply / 2))[0]
@@ -331,7 +406,7 @@ def ramp_strobes(time, values, supply, cycles):
             continue
         difference = 1e3 * (np.interp(now, time, values["v(xdut.sense_p)"]) - np.interp(now, time, values["v(xdut.sense_n)"]))
         decision = int(np.interp(later, time, values["v(cmp)"]) > supply / 2)
-        rows.append((float(ramp_iref(now + 0.05e-9, cycles)), float(difference), decision))
+        rows.append((float(ramp_iref(now + 0.05e-9, cycles, low, high)), float(difference), decision))
     if len(rows) < 3:
         raise BenchError("the ramp holds too few strobes")
     return rows
@@ -406,6 +481,7 @@ def command_trim(folder, header, netlist):
     calibrated, time, values = calibrate(folder, header, text)
     log = run_deck(folder, "sweep", header, text + sweep_body(calibrated["trim"], calibrated["supply"]))
     found = figures(log)
+    check_sweep_codes(found)
     sweep = {code: need(found, f"d_{code}_0", f"d_{code}_1") for code in range(32)}
     vbias_on = [{code: need(found, f"vb_{code}_{chop}")[0] for code in range(32)} for chop in (0, 1)]
     errors = replica_error(sweep)
@@ -441,11 +517,14 @@ def command_trim(folder, header, netlist):
         print(f"replica_error_{index}_mv = {errors[index]:.5g}")
 
 
-def command_offset(folder, header, netlist, cycles=40):
+def command_offset(folder, header, netlist, cycles=RAMP_CYCLES):
     text = circuit_text(netlist, folder)
     calibrated, _, _ = calibrate(folder, header, text)
     supply = calibrated["supply"]
-    log = run_deck(folder, "ramp", header, text + ramp_body(calibrated["code"], calibrated["trim"], supply, cycles))
+    found = figures(run_deck(folder, "predict", header, text + predict_body(calibrated["code"], calibrated["trim"], supply)))
+    drains = {(index, chop): need(found, f"d_{index}_{chop}")[0] for index in (0, 1) for chop in (0, 1)}
+    low, high = ramp_range(drains)
+    log = run_deck(folder, "ramp", header, text + ramp_body(calibrated["code"], calibrated["trim"], supply, cycles, low, high))
     d_trim, d_zero, cm_low, cm_high, vb_low, vb_high = need(figures(log), "d_trim", "d_zero", "cm_low", "cm_high", "vb_low", "vb_high")
     # both replica sides move together with vbias, so their common mode gives each side's gain
     gain = -(cm_high - cm_low) / (vb_high - vb_low) if vb_high != vb_low else 0.0
@@ -454,20 +533,24 @@ def command_offset(folder, header, netlist, cycles=40):
     rows = []
     for chop in (0, 1):
         time, columns = read_wrdata(Path(folder) / f"ramp{chop}.txt", ["v(clk)", "v(cmp)", "v(xdut.sense_p)", "v(xdut.sense_n)"])
-        rows.append(ramp_strobes(time, dict(zip(["v(clk)", "v(cmp)", "v(xdut.sense_p)", "v(xdut.sense_n)"], columns)), supply, cycles))
+        rows.append(ramp_strobes(time, dict(zip(["v(clk)", "v(cmp)", "v(xdut.sense_p)", "v(xdut.sense_n)"], columns)), supply, cycles, low, high))
     offset, trips = chain_offset(*rows)
     # at zero trim the chain's own drain offset is larger by d_zero - d_trim
     raw = offset - (d_zero - d_trim)
     print(f"code = {calibrated['code']}")
     print(f"trim = {calibrated['trim']}")
     print(f"replica_gain = {gain:.4g}")
+    print(f"ramp_low_ua = {1e6 * low:.5g}")
+    print(f"ramp_high_ua = {1e6 * high:.5g}")
     print(f"trip_chop0_ua = {1e6 * trips[0]:.5g}")
     print(f"trip_chop1_ua = {1e6 * trips[1]:.5g}")
     print(f"offset_mv = {offset / gain:.4g}")
     print(f"raw_offset_mv = {raw / gain:.4g}")
 
 
-DRIFT_TONES = ((5.0, 4.5), (8.7, 8.2))  # RF and LO in GHz
+# RF and LO in GHz and the burst in ns, read from 2 ns after its start to its end: 4 ns hold whole
+# cycles of the IF and of the 5.0 and 4.5 GHz tones that leak into it, while 8.2 GHz needs 10 ns
+DRIFT_TONES = ((5.0, 4.5, 6), (8.7, 8.2, 12))
 MAX_STEP_S = 2.2e-12
 
 # A 125 GHz marker from 1 ns on holds the step near 2 ps across the bursts. A periodic pulse would
@@ -476,7 +559,16 @@ MARKER = ["vgate gate 0 pwl(0 0 1n 0 1.001n 1)", "amark gate tick marker",
           ".model marker d_osc(cntl_array=[0 1] freq_array=[1e3 125e9] duty_cycle=0.5 init_phase=0 rise_delay=1f fall_delay=1f)",
           "abridge [tick] [mark] marker_level",
           ".model marker_level dac_bridge(out_low=0 out_high=1 t_rise=4p t_fall=4p)", "rmark mark 0 1k"]
-DRIFT_BURST_NS = 12
+DRIFT_SETTLE_NS = 2
+
+
+def drift_bursts():
+    """(start, stop) of each drift burst in ns, one after another from 1 ns."""
+    edges, now = [], 1
+    for _, _, length in DRIFT_TONES:
+        edges.append((now, now + length))
+        now += length
+    return edges
 
 
 def other_end(temperature):
@@ -497,12 +589,11 @@ def drift_body(code, trim, supply):
     """Tones at 5.0 and 8.7 GHz with the calibrated code and trim held on sources."""
     def bursts(pick):
         terms = []
-        for index, tones in enumerate(DRIFT_TONES):
-            on, off = 1 + DRIFT_BURST_NS * index, 1 + DRIFT_BURST_NS * (index + 1)
+        for tones, (on, off) in zip(DRIFT_TONES, drift_bursts()):
             terms.append(f"sin(2*pi*{pick(tones)}e9*(time-{on}n))*(u(time-{on}n)-u(time-{off}n))")
         return " + ".join(terms)
 
-    stop = 1 + DRIFT_BURST_NS * len(DRIFT_TONES)
+    stop = drift_bursts()[-1][1]
     lines = analog_only()
     lines = [line for line in lines if not line.startswith(("rrf ", "rlop ", "rlon "))]
     lines += [f"brf rf_s 0 v = 0.0632456 * ({bursts(lambda tones: tones[0])})", "rrf rf_s rf_in 50",
@@ -517,7 +608,7 @@ def drift_body(code, trim, supply):
 
 def command_drift(folder, header, netlist):
     """Calibrate at the corner, then hold the code and take the gain at the far temperature limit."""
-    from measure import checked_window, differential, gain_db, tone
+    from measure import checked_window, differential, gain_db, tone, whole_cycles
 
     text = circuit_text(netlist, folder)
     calibrated, _, _ = calibrate(folder, header, text)
@@ -530,10 +621,12 @@ def command_drift(folder, header, netlist):
     run_deck(folder, "far", hot_header, text + drift_body(calibrated["code"], calibrated["trim"], calibrated["supply"]))
     time, value = differential(Path(folder) / "if.txt", "v(if_p)", "v(if_n)")
     gains = []
-    for index, (rf, _) in enumerate(DRIFT_TONES):
-        start = (1 + DRIFT_BURST_NS * index + 2) * 1e-9
-        checked_window(time, start, 10e-9, MAX_STEP_S)
-        gains.append(gain_db(abs(tone(time, value, 0.5e9, start, 10e-9))))
+    for (rf, lo, _), (on, off) in zip(DRIFT_TONES, drift_bursts()):
+        start, length = (on + DRIFT_SETTLE_NS) * 1e-9, (off - on - DRIFT_SETTLE_NS) * 1e-9
+        for frequency in (rf, lo):
+            whole_cycles(frequency * 1e9, length)
+        checked_window(time, start, length, MAX_STEP_S)
+        gains.append(gain_db(abs(tone(time, value, 0.5e9, start, length))))
         print(f"gain_{str(rf).replace('.', 'g')}_db = {gains[-1]:.4g}")
     print(f"code = {calibrated['code']}")
     print(f"far_temp = {there:g}")

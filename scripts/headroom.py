@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from calibration import (BenchError, analog_only, circuit_text, figures, hold, need,  # noqa: E402
-                         replica_error, run_deck, sweep_body, word_pins)
+                         replica_error, run_deck, sweep_body, check_sweep_codes, word_pins)
 from measure import MeasureError, checked_window, read_wrdata  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -283,6 +283,7 @@ def command_bench(folder, header, netlist):
     sweep = sweep[:sweep.rindex(".endc")] + probe_check(probes) + "\n.endc"
     log = run_deck(folder, "sweep", header, text + "\n" + sweep)
     read = figures(log)
+    check_sweep_codes(read)
     check_probes(read, probes)
     errors = replica_error({code: need(read, f"d_{code}_0", f"d_{code}_1") for code in range(32)})
     code = held_code(errors)

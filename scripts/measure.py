@@ -59,9 +59,7 @@ def checked_window(time, start, length, max_step):
 
 def tone(time, value, frequency, start, length):
     """Complex peak amplitude of one tone over a window of whole cycles."""
-    cycles = frequency * length
-    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
-        raise MeasureError(f"the window of {length:g} s holds {cycles:g} cycles of {frequency:g} Hz, not a whole number")
+    whole_cycles(frequency, length)
     stop = start + length
     if time[0] > start or time[-1] < stop * (1 - 1e-12):
         raise MeasureError(f"the data cover {time[0]:g} to {time[-1]:g} s, not the window {start:g} to {stop:g} s")
@@ -91,15 +89,41 @@ def differential(path, positive, negative):
     return time, plus - minus
 
 
+def whole_cycles(frequency, length):
+    """Refuse a window that holds no whole number of cycles of a tone that it must reject or read."""
+    cycles = frequency * length
+    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
+        raise MeasureError(f"the window of {length:g} s holds {cycles:g} cycles of {frequency:g} Hz, not a whole number")
+
+
+def parse_window(entry, length):
+    """NAME=START[:LENGTH[:LO]] in seconds and hertz, an empty LENGTH taking the default. With the LO given, the window must also hold whole
+    cycles of the LO and of the RF (LO + IF), whose leakage into the IF it would otherwise read."""
+    name, _, rest = entry.partition("=")
+    fields = rest.split(":")
+    if not name or not rest or len(fields) > 3:
+        raise MeasureError(f"window {entry!r} is not NAME=START[:LENGTH[:LO]]")
+    if not fields[0] or len(fields) > 2 and not fields[2]:
+        raise MeasureError(f"window {entry!r} has an empty START or LO")
+    try:
+        start = float(fields[0])
+        own = float(fields[1]) if len(fields) > 1 and fields[1] else length
+        lo = float(fields[2]) if len(fields) > 2 else None
+    except ValueError:
+        raise MeasureError(f"window {entry!r} holds a field that is not a number") from None
+    return name, start, own, lo
+
+
 def command_gain(args):
     time, value = differential(args.data, args.positive, args.negative)
     gains = {}
     for entry in args.window:
-        name, _, start = entry.partition("=")
-        if not name or not start:
-            raise MeasureError(f"window {entry!r} is not NAME=START")
-        step = checked_window(time, float(start), args.length, args.max_step)
-        amplitude = abs(tone(time, value, args.frequency, float(start), args.length))
+        name, start, length, lo = parse_window(entry, args.length)
+        if lo is not None:
+            whole_cycles(lo, length)
+            whole_cycles(lo + args.frequency, length)
+        step = checked_window(time, start, length, args.max_step)
+        amplitude = abs(tone(time, value, args.frequency, start, length))
         gains[name] = gain_db(amplitude)
         print(f"step_ps_{name} = {1e12 * step:.4g}")
         print(f"if_mv_{name} = {1e3 * amplitude:.6g}")
@@ -135,7 +159,7 @@ def main(argv=None):
         one.add_argument("--max-step", type=float, required=True, help="largest simulation step allowed in a window, s")
     gain = sub.choices["gain"]
     gain.add_argument("--frequency", type=float, default=0.5e9)
-    gain.add_argument("--window", action="append", required=True, help="FIGURE=START in seconds")
+    gain.add_argument("--window", action="append", required=True, help="FIGURE=START[:LENGTH[:LO]] in seconds and hertz; LENGTH defaults to --length")
     gain.add_argument("--summary", action="store_true", help="also print the lowest gain and the ripple")
     iip3 = sub.choices["iip3"]
     iip3.add_argument("--start", type=float, required=True)

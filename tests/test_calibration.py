@@ -115,9 +115,40 @@ def test_chain_offset_needs_the_same_strobes():
 
 
 def test_ramp_iref_ends():
-    assert cal.ramp_iref(0.0, 40) == pytest.approx(20e-6 * cal.RAMP_LOW)
-    assert cal.ramp_iref(cal.RAMP_START_S + 20 * cal.CLOCK_S, 40) == pytest.approx(20e-6)
-    assert cal.ramp_iref(1.0, 40) == pytest.approx(20e-6 * cal.RAMP_HIGH)
+    assert cal.ramp_iref(0.0, 16, 19e-6, 21e-6) == pytest.approx(19e-6)
+    assert cal.ramp_iref(cal.RAMP_START_S + 8 * cal.CLOCK_S, 16, 19e-6, 21e-6) == pytest.approx(20e-6)
+    assert cal.ramp_iref(1.0, 16, 19e-6, 21e-6) == pytest.approx(21e-6)
+
+
+def readings(slope, zero, replica):
+    """.op drain differences (mV) at iref 3% either side of 20 uA for e = slope (iref - zero) and a replica offset."""
+    drains = {}
+    for index, iref in enumerate((20e-6 * (1 - cal.PREDICT_SHARE), 20e-6 * (1 + cal.PREDICT_SHARE))):
+        error = slope * (iref - zero)
+        drains[(index, 0)] = error + replica
+        drains[(index, 1)] = -error + replica
+    return drains
+
+
+@pytest.mark.parametrize("slope", [-4e6, 4e6])
+@pytest.mark.parametrize("replica", [0.0, 2.5])
+def test_ramp_range_spans_the_error_about_its_zero(slope, replica):
+    low, high = cal.ramp_range(readings(slope, 20.5e-6, replica))
+    half = cal.RAMP_SPAN_MV / 4e6
+    assert low == pytest.approx(20.5e-6 - half, rel=1e-9)
+    assert high == pytest.approx(20.5e-6 + half, rel=1e-9)
+
+
+def test_ramp_range_reads_the_zero_on_the_right_side():
+    low, high = cal.ramp_range(readings(-4e6, 19.2e-6, 0.0))
+    assert (low + high) / 2 == pytest.approx(19.2e-6, rel=1e-9)
+
+
+def test_ramp_range_fails_on_a_flat_or_missing_reading():
+    with pytest.raises(cal.BenchError, match="too little"):
+        cal.ramp_range(readings(0.0, 20e-6, 1.0))
+    with pytest.raises(KeyError):
+        cal.ramp_range({(0, 0): 1.0})
 
 
 def test_decision_strobes_skip_the_settling_cycles():
@@ -144,7 +175,7 @@ def test_temperature_is_swapped_once(tmp_path):
 
 
 def test_ramp_runs_at_the_tighter_truncation_tolerance():
-    body = cal.ramp_body(12, -3, 1.2, 40)
+    body = cal.ramp_body(12, -3, 1.2, 16, 19e-6, 21e-6)
     assert body.count(".options ") == 1
     assert ".options method=gear reltol=1e-3 trtol=1" in body
 
@@ -153,3 +184,42 @@ def test_calibration_clock_stops_high_at_cal_done():
     body = cal.calibration_body(2.5e-6)
     assert "bclk clk_source 0 v = max(v(clk_pulse), v(cal_done))" in body
     assert "vclk clk_pulse 0 pulse(" in body
+
+
+def test_drift_bursts_follow_one_another_and_hold_whole_cycles():
+    assert cal.drift_bursts() == [(1, 7), (7, 19)]
+    for (rf, lo, _), (on, off) in zip(cal.DRIFT_TONES, cal.drift_bursts()):
+        length = off - on - cal.DRIFT_SETTLE_NS
+        for frequency in (rf, lo, 0.5):
+            assert abs(frequency * length - round(frequency * length)) < 1e-9
+
+
+def test_code_select_decodes_every_code():
+    import math
+    lines = cal.code_select("1")
+    assert lines[0] == "vsel sel 0 0"
+    for code in range(32):
+        bits = {}
+        for line in lines[1:]:
+            name, expression = line.split()[0], line.split("v = ", 1)[1]
+            bits[name] = eval(expression.replace("v(sel)", str(code)).replace("floor", "math.floor"), {"math": math})
+        assert sum(2 ** int(name[-1]) * level for name, level in bits.items()) == code
+
+
+def test_sweep_body_reads_both_chop_states_and_refuses_gaps():
+    body = cal.sweep_body(-3, 1.2)
+    assert body.count("dc vsel 0 31 1") == 2 and "print d_31_1 vb_31_1 code_read_31_1" in body
+    assert "vcode4 " not in body and "bcode4 code4 0" in body
+    with pytest.raises(cal.BenchError):
+        cal.sweep_body(0, 1.2, codes=[1, 3])
+
+
+def test_sweep_codes_must_match_their_points():
+    found = {f"code_read_{code}_{chop}": float(code) for code in range(32) for chop in (0, 1)}
+    cal.check_sweep_codes(found)
+    found["code_read_7_1"] = 6.0
+    with pytest.raises(cal.BenchError, match="code 7"):
+        cal.check_sweep_codes(found)
+    del found["code_read_7_1"]
+    with pytest.raises(cal.BenchError):
+        cal.check_sweep_codes(found)

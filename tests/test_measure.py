@@ -169,3 +169,23 @@ def test_missing_step_limit_fails(tmp_path):
     path = write(tmp_path / "if.txt", uneven_time(14e-9), {"v(if_p)": uneven_time(14e-9), "v(if_n)": uneven_time(14e-9)})
     with pytest.raises(SystemExit):
         measure.main(["gain", "--data", str(path), "--length", "10e-9", "--window", "a=2e-9"])
+
+
+def test_window_of_its_own_length_reads_the_known_level(tmp_path, capsys):
+    time = uneven_time(30e-9)
+    value = np.where(time < 15e-9, 0.030, 0.050) * np.cos(2 * np.pi * IF * time)
+    path = write(tmp_path / "own.txt", time, {"v(if_p)": value / 2, "v(if_n)": -value / 2})
+    assert measure.main(["gain", "--data", str(path), "--length", "10e-9", "--window", "a=2e-9",
+                         "--window", "b=18e-9:4e-9:4.5e9", "--window", "c=18e-9::4.5e9", "--max-step", "3e-12"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(figures["a"]) == pytest.approx(measure.gain_db(0.030), abs=1e-3)
+    assert float(figures["b"]) == pytest.approx(measure.gain_db(0.050), abs=1e-3)
+    assert float(figures["c"]) == pytest.approx(measure.gain_db(0.050), abs=1e-3)  # 10 ns from 18 ns
+
+
+@pytest.mark.parametrize("window", ["b=18e-9:3e-9", "b=18e-9:4e-9:2.6e9", "b=18e-9::2.75e9", "b=18e-9:x", "b=18e-9:4e-9:", "b=", "=18e-9", "b=1:2:3:4"])
+def test_window_that_cannot_hold_its_tones_or_is_garbled_fails(tmp_path, window):
+    time = uneven_time(30e-9)
+    value = 0.03 * np.cos(2 * np.pi * IF * time)
+    path = write(tmp_path / "bad.txt", time, {"v(if_p)": value / 2, "v(if_n)": -value / 2})
+    assert measure.main(["gain", "--data", str(path), "--length", "10e-9", "--window", window, "--max-step", "3e-12"]) == 1

@@ -91,13 +91,13 @@ schematic = "cells/spiral.spice"
 [[bench]]
 name = "system"
 deck = "benches/system.sp"
-post = "python3 scripts/measure.py gain --data $SIGNOFF_DIR/if.txt --length 10e-9 --window gain_uncal_db=1.502e-6 --window gain_db=4.002e-6 --max-step 2.2e-12"
+post = "python3 scripts/measure.py gain --data $SIGNOFF_DIR/if.txt --length 4e-9 --window gain_uncal_db=1.502e-6::4.5e9 --window gain_db=4.002e-6::4.5e9 --max-step 2.2e-12"
 minutes = 40
 
 [[bench]]
 name = "band"
 deck = "benches/band.sp"
-post = "python3 scripts/measure.py gain --data $SIGNOFF_DIR/if.txt --length 10e-9 --window gain_3g1_db=4.002e-6 --window gain_4g5_db=4.014e-6 --window gain_6g0_db=4.026e-6 --window gain_7g5_db=4.038e-6 --window gain_8g7_db=4.050e-6 --summary --max-step 2.2e-12"
+post = "python3 scripts/measure.py gain --data $SIGNOFF_DIR/if.txt --length 10e-9 --window gain_3g1_db=4.002e-6:10e-9:2.6e9 --window gain_4g5_db=4.014e-6:4e-9:4.0e9 --window gain_6g0_db=4.020e-6:4e-9:5.5e9 --window gain_7g5_db=4.026e-6:4e-9:7.0e9 --window gain_8g7_db=4.032e-6:10e-9:8.2e9 --summary --max-step 2.2e-12"
 minutes = 40
 
 # Calibration from reset, then the replica error of every code by .op

@@ -83,12 +83,12 @@ signoff/lawmix.toml (kind models) holds every row of the specification and the p
 
 | bench | what it runs | figures |
 |---|---|---|
-| system | whole circuit, logic in d_cosim; 5 GHz window at the reset code after 1.5 us, calibration, 5 GHz window 1.5 us after cal_done | gain_db, gain_uncal_db, power_mw, cycles |
-| headroom | the tail fingers found in the netlist by their nets; .op sweep to the calibrated code, then LO and RF on for 8 ns | headroom_mv |
-| band | calibration, then 12 ns bursts at RF 3.1, 4.5, 6.0, 7.5 and 8.7 GHz from 1.68 us after cal_done | gain_min_db, ripple_db |
-| drift | calibration at the corner, then tones at 5.0 and 8.7 GHz with the code held at the far temperature limit | gain_min_db |
-| trim | calibration, then an .op of every code in both chop states at the final trim | cycles, code_error_lsb, code_margin, settle_lsb |
-| offset | calibration, then an iref ramp (0.91 to 1.09 over 40 cycles) in each chop state at the calibrated code and trim | offset_mv, raw_offset_mv |
+| system | whole circuit, logic in d_cosim; a 6 ns burst at 5 GHz at the reset code after 1.5 us, calibration, a 6 ns burst at 5 GHz 1.68 us after cal_done | gain_db, gain_uncal_db, power_mw, cycles |
+| headroom | the tail fingers found in the netlist by their nets; dc sweep of the code to the calibrated code, then LO and RF on for 8 ns | headroom_mv |
+| band | calibration, then bursts at RF 3.1 (12 ns), 4.5, 6.0, 7.5 (6 ns each) and 8.7 GHz (12 ns) from 1.68 us after cal_done | gain_min_db, ripple_db |
+| drift | calibration at the corner, then bursts at 5.0 (6 ns) and 8.7 GHz (12 ns) with the code held at the far temperature limit | gain_min_db |
+| trim | calibration, then a dc sweep of the code (B sources decode one swept voltage into the code pins, and the bench checks the code read back at every point) in both chop states at the final trim | cycles, code_error_lsb, code_margin, settle_lsb |
+| offset | calibration; an .op of the replica error against iref (3% either way) at the calibrated code and trim; then in each chop state an iref ramp of 16 cycles that moves the replica error from +4 to -4 mV at the drains about its .op zero | offset_mv, raw_offset_mv |
 | lines | .op sweep to the calibrated code, then a 24 ns transient in operation with a 0 V probe at every tap | cutoff_ghz, delay_spread_pct |
 | s11 | .ac of the RF port at codes 0 and 31 | s11_max_db |
 | nf | .noise of the RF path with the switches static (an estimate) | nf_ssb_db |
@@ -96,7 +96,7 @@ signoff/lawmix.toml (kind models) holds every row of the specification and the p
 | logic | self-checking RTL testbench in Icarus | failures, unknown_outputs |
 | reset_hold | logic in d_cosim with reset held and no clock | reset_code, reset_done |
 
-Tone windows are 10 ns (20 ns for IIP3) of whole cycles after 2 ns of settling, with steps of about 2.1 ps forced inside them by a gated 125 GHz digital marker (the scripts refuse a window with a step over 2.2 ps), and the IF amplitude is a Fourier sum at 0.5 GHz. Calibration runs with the tones off and no maximum step (gear, reltol 1e-3). The project's own rows, at every corner: ladder cutoff at least 14 GHz and section delays within 5% (longest minus shortest over their mean); tail headroom at the LO crossing at least 50 mV above saturation; the calibrated code at least 2 codes from either rail; vbias at each decision within 0.2 LSB of its settled value; raw offset sigma at most 5 mV; tail gm with the LO on within 5% of 8 k / R_s.
+Tone windows start 2 ns after their burst and hold whole cycles of the 0.5 GHz IF and of the LO and RF that leak into the IF (the gain script refuses a window that does not): 4 ns at RF 4.5, 5.0, 6.0 and 7.5 GHz, 10 ns at 3.1 and 8.7 GHz, 20 ns for IIP3, with steps of about 2.1 ps forced inside them by a gated 125 GHz digital marker (the scripts refuse a window with a step over 2.2 ps), and the IF amplitude is a Fourier sum at 0.5 GHz. Calibration runs with the tones off and no maximum step (gear, reltol 1e-3 in the gain decks, 2e-3 in the calibration decks of the trim, offset and drift benches, where the settle reading moves by 0.007 LSB from 2e-3 to 1e-5). The project's own rows, at every corner: ladder cutoff at least 14 GHz and section delays within 5% (longest minus shortest over their mean); tail headroom at the LO crossing at least 50 mV above saturation; the calibrated code at least 2 codes from either rail; vbias at each decision within 0.2 LSB of its settled value; raw offset sigma at most 5 mV; tail gm with the LO on within 5% of 8 k / R_s.
 
 ## Drawn core
 

@@ -89,3 +89,7 @@ Magic's netlist of the drawn core holds one device a finger (1272 in all, 152 of
 ## RF taps light on the extracted core
 
 With the padding trimmed on the schematic the extracted core read 352 and 351 fF on the RF taps at tt in operation, 73 fF low, although the RF tap wiring is only 34 fF. The drawn tail node carries far more capacitance than the schematic's 6 fF estimate, so the tail drain follows the RF less and the Miller charge on the tail gates falls. The IF taps read 473 and 435 fF with about 67 fF of route each. The pads were trimmed again on the extracted readings.
+
+## CI over its time budget
+
+On the drawn core CI took 36 to 41 minutes on 8 cores and its bench times added up to 213 to 256 CPU-minutes, over the aims of 30 minutes and 180 CPU-minutes. Most of it was work that bought no accuracy: the offset ramp spent 40 cycles on a fixed 18% span of iref of which about a fifth held the trip points, every code sweep ran 64 separate .op that each stepped gmin from scratch (39 s of a trim run, 53 s of a lines run), and the gain bursts at 4.5, 5.0, 6.0 and 7.5 GHz held 10 ns windows where 4 ns already hold whole cycles of every tone. The offset bench now reads the replica error against iref by .op and ramps 16 cycles about its zero; the code sweeps are one dc sweep of a voltage that B sources decode into the code pins, with the code read back at every point; and those four bursts are 6 ns. The 3.1 and 8.7 GHz bursts keep 10 ns windows, since 2.6 and 8.2 GHz complete whole cycles only in multiples of 10 ns.

@@ -127,6 +127,37 @@ The two cases of the crossings that were not mended are rows of signoff/crossing
 
 These fixed-code gains compare the attempts with one another only. On the drawn core, with the padding trimmed on the extracted readings, the crossing configuration gives a calibrated 5 GHz gain of -0.23 dB at ff_hot_low (code 14) and -0.15 dB at ss_hot_lowr (code 28), inside the window, and a headroom of 134.5 mV at ff_hot_low and -7.3 mV at ss_hot_lowr (CI run on a clean clone of 4ff2725). An earlier run of the same configuration on Magic's unmerged netlist of the core as drawn before the padding was trimmed on the extracted readings gave -1.04 and -0.89 dB. The gain case is therefore mended, while no share of vdd for vlocm serves the headroom at both hot corners, so the headroom row is listed in signoff/pending as out of reach for this cell.
 
+## Shorter windows, one sweep a chop state, a narrower offset ramp
+
+To bring CI inside its time budget the gain bursts at 4.5, 5.0, 6.0 and 7.5 GHz were cut from 12 to 6 ns, read over 4 ns from 2 ns after their start; 4 ns hold whole cycles of the 0.5 GHz IF and of the LO and RF that leak into it, and the gain script now refuses a window that does not (a 4 ns window at 3.1 GHz would read 3.8 dB high). The 3.1 and 8.7 GHz bursts keep their 10 ns windows. Re-read on the stored waveforms of the CI run of 03c82ef (extracted core), 4 ns windows from the same start read lower than the 10 ns windows by 0.013 to 0.022 dB at 5.0 GHz (calibrated and reset code, all four corners) and by 0.009 to 0.012 dB at 4.5 GHz, and higher by 0.002 to 0.007 dB at 6.0 and 7.5 GHz: the response is still rising by a few hundredths of a dB through the first 10 ns, and the shorter window reads the lower side. The new decks at tt (`signoff sim` of each bench at tt on the extracted core of 03c82ef, this tree):
+
+| bench | figure | 10 ns windows (CI of 03c82ef) | 4 ns windows |
+|---|---|---|---|
+| system | calibrated gain at 5.0 GHz | +0.619 dB | +0.602 dB |
+| system | gain at the reset code | +1.187 dB | +1.170 dB |
+| system | supply power | 21.517 mW | 21.516 mW |
+| band | gain at 3.1, 4.5, 6.0, 7.5, 8.7 GHz | +1.048, +0.793, +0.360, +0.056, -0.404 dB | +1.048, +0.782, +0.365, +0.060, -0.407 dB |
+| drift | held-code gain at 105 C, 5.0 and 8.7 GHz | -0.340, -1.372 dB | -0.357, -1.372 dB |
+
+The code sweeps of the trim, headroom and lines benches are now one dc sweep of a voltage that B sources decode into the code pins, in each chop state, with the code read back at every point (a misread fails the run). The replica errors of the trim bench at tt and in its 20 samples equal those of the 64 separate .op to the printed 0.001 mV; the lines bench at tt holds code 11, cutoff 14.972 GHz and spread 0.847% (0.828% with the .op sweep); the headroom bench at tt reads 213.2 mV as before. The sweep of the trim bench fell from 39 to 10 s and that of the lines bench from 53 to 6 s.
+
+The offset bench now takes the replica error against iref by .op at iref 3% either way of its value, and ramps 16 cycles over the iref that moves the error from +4 to -4 mV at the drains about its zero (0.5 mV a strobe, against 0.38 mV over the 40 cycles of the fixed 0.91 to 1.09 ramp). Its first three samples at tt read offsets of -0.153, -0.433 and 0 mV after the null and 0.802, 2.262 and 0 mV raw, against -0.119, -0.456, 0 and 0.836, 2.239, 0 mV with the fixed ramp in the CI run of 03c82ef, each within one strobe; a sample took about 117 s against 190 s.
+
+## Review cases E1 and E2
+
+E1, vrf behind vbias: the system bench now prints vrf - vbias at the start of each window. At ss_hot (code 15, one step from the reset code) it reads +0.46 mV at the calibrated window, 1.68 us after cal_done, and -15.9 mV at the reset-code window, 1.5 us after the start, where vrf is still charging from the operating point that the logic's outputs set before reset reached them (`signoff sim` of the system bench at ss_hot, this tree). The gain at the reset code (a stretch row) is therefore read below its settled value; the calibrated gains hold with the lag included.
+
+E2, settle resolution: the trim bench's calibration at ss_hot was run at four tolerances (scratch runs of scripts/calibration.py trim with the calibration deck's reltol replaced, header and cells of the ss_hot trim run of the CI of 03c82ef, extracted core):
+
+| reltol | cycles | code | trim | settle |
+|---|---|---|---|---|
+| 2e-3 | 36.01 | 15 | 0 | 0.0586 LSB |
+| 1e-3 | 36.01 | 15 | 0 | 0.0602 LSB |
+| 1e-4 | 36.01 | 15 | 0 | 0.0639 LSB |
+| 1e-5 | 36.01 | 15 | 0 | 0.0653 LSB |
+
+The settle reading moves by 0.007 LSB from 2e-3 to 1e-5, against the 0.2 LSB row, and the code and trim do not move; at tt 1e-3 and 1e-4 gave 0.051 and 0.0535 LSB. The calibration decks of the trim, offset and drift benches therefore run at reltol 2e-3, which takes about 18% less time than 1e-3 (55 against 45 s for the tt calibration deck of 03c82ef run alone); the gain benches keep 1e-3 through their tone windows.
+
 ## Not run yet
 
 The 300-sample offset run for the datasheet has not been run.
