@@ -56,21 +56,20 @@ vpif_1p if_1p core_if_1p 0
 vpif_1n if_1n core_if_1n 0
 vpif_2p if_2p core_if_2p 0
 vpif_2n if_2n core_if_2n 0
-xlrf_a rf_a rf_1 spiral l=0.53n
-xlrf_12 rf_1 rf_2 spiral l=1.06n
-xlrf_b rf_2 rf_b spiral l=0.53n
-xllo_ap lo_ap lo_1p spiral l=0.53n
-xllo_12p lo_1p lo_2p spiral l=1.06n
-xllo_bp lo_2p lo_bp spiral l=0.53n
-xllo_an lo_an lo_1n spiral l=0.53n
-xllo_12n lo_1n lo_2n spiral l=1.06n
-xllo_bn lo_2n lo_bn spiral l=0.53n
-xlif_ap if_ap if_1p spiral l=0.53n
-xlif_12p if_1p if_2p spiral l=1.06n
-xlif_p if_2p if_p spiral l=0.53n
-xlif_an if_an if_1n spiral l=0.53n
-xlif_12n if_1n if_2n spiral l=1.06n
-xlif_n if_2n if_n spiral l=0.53n
+
+* each line side: half, full and half section
+.subckt ladder near tap1 tap2 far
+xhalf_near near tap1 spiral l=0.53n
+xfull tap1 tap2 spiral l=1.06n
+xhalf_far tap2 far spiral l=0.53n
+.ends
+
+xlrf rf_a rf_1 rf_2 rf_b ladder
+xllo_p lo_ap lo_1p lo_2p lo_bp ladder
+xllo_n lo_an lo_1n lo_2n lo_bn ladder
+xlif_p if_ap if_1p if_2p if_p ladder
+xlif_n if_an if_1n if_2n if_n ladder
+
 xlobias vdd vlocm vcas 0 lo_bias
 xcmp vdd sense_p sense_n clk cmp 0 strongarm
 xcw_vlocm vlocm 0 cparasitic C=20f

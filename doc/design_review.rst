@@ -376,10 +376,10 @@ signoff/pending until its run exists.
        30 kohm is about 0.63 us, and 1.5 us after cal_done about 9% of a code step is left (about
        -0.2 to -0.3 dB at ss_hot from code 16 to 27).
      - medium
-     - Measured, not fixed: the system bench prints vrf - vbias at each window; at ss_hot
-       +0.46 mV at the calibrated window (one code from reset) and -15.9 mV at the reset-code
-       window, which the reset-code gain (stretch) is read through. A longer reset hold or a
-       network sized with the DC block counted is not done.
+     - Measured, not fixed: the system bench prints vrf - vbias at each window, at most 2.6 mV
+       (under half a code step) at the calibrated window over the corners and crossings, and
+       -4.4 to -15.9 mV at the reset-code window, which the reset-code gain (stretch) is read
+       through. A longer reset hold or a network sized with the DC block counted is not done.
      - system bench (vrf_lag_mv, vrf_lag_uncal_mv) at every corner; signoff/pending.
    * - E2
      - The settle row (0.2 LSB, about 0.7 mV of vbias at N = 36) is near what the calibration
@@ -393,8 +393,9 @@ signoff/pending until its run exists.
      - No CI bench applies the iref tolerance that the DAC range was sized for; the code margin
        at 18 uA with slow devices hot is shown only by the crossings outside CI.
      - medium
-     - Not fixed yet: iref of 18 uA at ss_hot and 22 uA at ff_cold in the trim bench.
-     - The replica sweep at the crossings with 16 to 24 uA (doc/results.md); a CI row is to come.
+     - The trim bench runs in CI with iref at 18 uA at ss_hot and 22 uA at ff_cold
+       (signoff/crossings.toml), holding code_margin and calibration_code there.
+     - code_margin and calibration_code at ss_hot_iref_lo and ff_cold_iref_hi.
    * - E4
      - With the code held after calibration the tail current follows iref alone, so gain drifts
        with temperature after cal_done, and iref's temperature law is not stated.

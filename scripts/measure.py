@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-RF_AVAILABLE_W = 1e-5  # -20 dBm
+RF_DBM = -20.0
 IF_REFERENCE_OHM = 100.0
 
 
@@ -69,11 +69,15 @@ def tone(time, value, frequency, start, length):
     return 2.0 * np.mean(samples * np.exp(-2j * np.pi * frequency * (grid - start)))
 
 
-def gain_db(if_peak_v, available_w=RF_AVAILABLE_W, reference_ohm=IF_REFERENCE_OHM):
+def dbm_to_watts(dbm):
+    return 1e-3 * 10 ** (dbm / 10)
+
+
+def gain_db(if_peak_v, rf_dbm=RF_DBM, reference_ohm=IF_REFERENCE_OHM):
     """Conversion gain: IF power into the nominal reference from the differential peak voltage, over the available RF power."""
     if if_peak_v <= 0:
         raise MeasureError("no IF tone")
-    return 10 * math.log10(if_peak_v**2 / (2 * reference_ohm) / available_w)
+    return 10 * math.log10(if_peak_v**2 / (2 * reference_ohm) / dbm_to_watts(rf_dbm))
 
 
 def iip3_dbm(fundamental_v, intermod_v, input_dbm):
@@ -124,7 +128,7 @@ def command_gain(args):
             whole_cycles(lo + args.frequency, length)
         step = checked_window(time, start, length, args.max_step)
         amplitude = abs(tone(time, value, args.frequency, start, length))
-        gains[name] = gain_db(amplitude)
+        gains[name] = gain_db(amplitude, args.rf_dbm)
         print(f"step_ps_{name} = {1e12 * step:.4g}")
         print(f"if_mv_{name} = {1e3 * amplitude:.6g}")
         print(f"{name} = {gains[name]:.6g}")
@@ -159,6 +163,7 @@ def main(argv=None):
         one.add_argument("--max-step", type=float, required=True, help="largest simulation step allowed in a window, s")
     gain = sub.choices["gain"]
     gain.add_argument("--frequency", type=float, default=0.5e9)
+    gain.add_argument("--rf-dbm", type=float, default=RF_DBM, help="available RF power of the bench's source, dBm")
     gain.add_argument("--window", action="append", required=True, help="FIGURE=START[:LENGTH[:LO]] in seconds and hertz; LENGTH defaults to --length")
     gain.add_argument("--summary", action="store_true", help="also print the lowest gain and the ripple")
     iip3 = sub.choices["iip3"]

@@ -189,3 +189,17 @@ def test_window_that_cannot_hold_its_tones_or_is_garbled_fails(tmp_path, window)
     value = 0.03 * np.cos(2 * np.pi * IF * time)
     path = write(tmp_path / "bad.txt", time, {"v(if_p)": value / 2, "v(if_n)": -value / 2})
     assert measure.main(["gain", "--data", str(path), "--length", "10e-9", "--window", window, "--max-step", "3e-12"]) == 1
+
+
+def test_gain_follows_the_rf_power_given(tmp_path, capsys):
+    time = uneven_time(30e-9)
+    value = 0.030 * np.cos(2 * np.pi * IF * time)
+    path = write(tmp_path / "power.txt", time, {"v(if_p)": value / 2, "v(if_n)": -value / 2})
+    readings = {}
+    for dbm in (-20, -30):
+        assert measure.main(["gain", "--data", str(path), "--length", "10e-9", "--window", "a=2e-9",
+                             "--rf-dbm", str(dbm), "--max-step", "3e-12"]) == 0
+        readings[dbm] = float(dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))["a"])
+    assert readings[-20] == pytest.approx(measure.gain_db(0.030), abs=1e-3)
+    assert readings[-30] - readings[-20] == pytest.approx(10.0, abs=1e-3)
+    assert measure.dbm_to_watts(-20) == pytest.approx(1e-5)

@@ -44,14 +44,14 @@ Keep the LO and RF quiet from reset release until cal_done and a further 1.5 us,
 
 ## Results
 
-All figures below come from the CI run (`bash .ci/run`, which runs `signoff run` on signoff/lawmix.toml, signoff/lawmix_core.toml and signoff/crossings.toml) on a clean clone of commit 4ff2725 on 2026-12-22. Every bench simulated the drawn core extracted with capacitance only (Magic's extraction with the parallel fingers merged, make extract), with lo_bias, the comparator and the logic as schematic or co-simulated blocks and the spirals as lumped models. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives worst case), ss_hot (1.08 V, 105 C, passives worst case) and ff_cold (1.32 V, -40 C, passives best case).
+All figures below come from the CI run (`bash .ci/run`, which runs `signoff run` on signoff/lawmix.toml, signoff/lawmix_core.toml and signoff/crossings.toml) on a clean clone of commit 65e560e on 2026-12-22. Every bench simulated the drawn core extracted with capacitance only (Magic's extraction with the parallel fingers merged, make extract), with lo_bias, the comparator and the logic as schematic or co-simulated blocks and the spirals as lumped models. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives worst case), ss_hot (1.08 V, 105 C, passives worst case) and ff_cold (1.32 V, -40 C, passives best case).
 
 | figure (extracted core) | limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| calibrated gain at RF 5 GHz, dB (system) | -0.5 to 1.5 | +0.62 | +0.73 | +0.04 | +1.17 |
-| lowest calibrated gain of the five RF points, dB (band) | at least -2 | -0.40 | -0.36 | -1.06 | +0.26 |
+| calibrated gain at RF 5 GHz, dB (system) | -0.5 to 1.5 | +0.60 | +0.71 | +0.02 | +1.16 |
+| lowest calibrated gain of the five RF points, dB (band) | at least -2 | -0.41 | -0.36 | -1.07 | +0.25 |
 | gain ripple over the five points, dB (band) | at most 3 | 1.45 | 1.90 | 1.72 | 1.09 |
-| gain at the reset code 16, dB (system, stretch) | -0.5 to 1.5 | +1.19 | +1.18 | -0.27 | +2.08 |
+| gain at the reset code 16, dB (system, stretch) | -0.5 to 1.5 | +1.17 | +1.16 | -0.29 | +2.07 |
 | calibrated code (trim) | | 11 | 11 | 15 | 10 |
 | code error against the replica's own best code, LSB (trim) | at most 2 | 1 | 0 | 1 | 1 |
 | clock cycles from reset release to cal_done (trim) | at most 40 | 36 | 36 | 36 | 36 |
@@ -60,25 +60,26 @@ All figures below come from the CI run (`bash .ci/run`, which runs `signoff run`
 | supply power, calibrated, LO on, mW (system) | at most 27 at tt | 21.5 | | | |
 | tail headroom at the LO crossing, mV (headroom) | at least 50 | 213 | 105 | 81 | 320 |
 | ladder cutoff, lowest line, GHz (lines) | at least 14 | 14.97 | 14.69 | 14.65 | 14.82 |
-| section delay spread over the six taps, % (lines) | at most 5 | 0.83 | 4.10 | 2.63 | 3.61 |
+| section delay spread over the six taps, % (lines) | at most 5 | 0.85 | 4.09 | 2.63 | 3.60 |
 | gain with the code held at the far temperature limit, dB (drift) | at least -2 | -1.37 | -1.90 | +0.53 | -1.29 |
 | IIP3, dBm (iip3, stretch) | at least 0 | +3.1 | | | |
+| SSB noise figure estimate at the reset code, 5 GHz, dB (nf, stretch) | at most 12 | 8.2 | 7.6 | 9.5 | 7.2 |
 
 | mismatch run at tt on the extracted core (fixed seeds) | limit | result |
 |---|---|---|
 | code error, 20 samples (trim) | at most 2 LSB in every sample | 0 or 1 |
-| sense chain offset after the null, referred to the replica gates, 30 samples (offset) | sigma at most 1 mV | 0.61 mV |
+| sense chain offset after the null, referred to the replica gates, 30 samples (offset) | sigma at most 1 mV | 0.58 mV |
 | the same before the null (offset) | sigma at most 5 mV | 3.11 mV |
 
-The drawn core alone (signoff/lawmix_core.toml) has zero DRC errors and an LVS match, and its RF port S11 with the lumped spirals, the LO bias and the comparator is at most -15.2 dB over the four corners. Its three planted faults are caught: the comparator inputs swapped (calibration_code), one LO padding capacitor at half value (lines_delay) and a replica unit in the other half's place of the common centroid (lvs). At the two crossings of signoff/crossings.toml the calibrated 5 GHz gain is -0.23 dB (fast devices, 1.08 V, 105 C) and -0.15 dB (slow devices, 1.08 V, 105 C, low rppd), and the tail headroom is 134.5 and -7.3 mV.
+The drawn core alone (signoff/lawmix_core.toml) has zero DRC errors and an LVS match, and its RF port S11 with the lumped spirals, the LO bias and the comparator is at most -15.2 dB over the four corners. Its three planted faults are caught: the comparator inputs swapped (calibration_code), one LO padding capacitor at half value (lines_delay) and a replica unit in the other half's place of the common centroid (lvs). At the two crossings of signoff/crossings.toml the calibrated 5 GHz gain is -0.25 dB (fast devices, 1.08 V, 105 C) and -0.17 dB (slow devices, 1.08 V, 105 C, low rppd), and the tail headroom is 134.5 and -7.3 mV. With iref at the ends of its tolerance (18 uA at ss_hot, 22 uA at ff_cold) the trim bench holds its code margin and code error in the same configuration since 65e560e (codes 17 and 9, `signoff sim signoff/crossings.toml trim`).
 
 ![Calibrated gain over the band](doc/band_gain.png)
 
-The plot is drawn by scripts/plot_band.py (`make plots`) from the band runs of the same CI run, and doc/layout.png by scripts/plot_layout.py. The SSB noise-figure estimate (stretch row) gave no value in that run, because its bench still named the tail node by its schematic path; with the flat name it reads 8.2 dB at tt on the extracted core (`signoff sim signoff/lawmix.toml nf --corner tt`).
+The plot is drawn by scripts/plot_band.py (`make plots`) from the band runs of the same CI run, and doc/layout.png by scripts/plot_layout.py.
 
-The run took 36 minutes on 8 cores, and the bench times it printed add up to 226 CPU-minutes (offset 85, band 40, trim 37, system and the crossings' system 27, drift 14, lines 13). Both are over the project's aims of 30 minutes and 180 CPU-minutes, so a 2-core machine would need about two hours; this is listed in signoff/pending.
+The run took 26.5 minutes on 8 cores, and the bench times it printed add up to 151 CPU-minutes (offset 52, band 29, trim 21, drift 13, lines 12, system 11 and the crossings' system 5), inside the project's aims of 30 minutes and 180 CPU-minutes. Gains at 4.5, 5.0, 6.0 and 7.5 GHz are read over 4 ns windows since that run, which read 0.01 to 0.02 dB below the 10 ns windows of the runs before (doc/results.md).
 
-lawmix.toml ended SIGNOFF OPEN with 23 of its 28 rows met and the five open rows those of parts not built yet (the real-number model with its gm_ratio, the OpenROAD flow of the logic). lawmix_core.toml ended SIGNOFF PASS. crossings.toml ended SIGNOFF OPEN, because the headroom at slow devices, 105 C, 1.08 V and low rppd is out of reach for this cell (three recorded attempts in doc/attempts). The stretch row of the reset-code gain misses at ff_cold (+2.08 dB against +1.5 dB), which is the spread that calibration removes. Runs outside CI (crossings, the step check of the tone windows, the line taps in operation, the resistance budgets) are in doc/results.md, and the design failures met on the way in doc/failures.md.
+lawmix.toml ended SIGNOFF OPEN with 23 of its 28 rows met and the five open rows those of parts not built yet (the real-number model with its gm_ratio, the OpenROAD flow of the logic). lawmix_core.toml ended SIGNOFF PASS. crossings.toml ended SIGNOFF OPEN, because the headroom at slow devices, 105 C, 1.08 V and low rppd is out of reach for this cell (three recorded attempts in doc/attempts). The stretch row of the reset-code gain misses at ff_cold (+2.07 dB against +1.5 dB), which is the spread that calibration removes. Runs outside CI (crossings, the step check of the tone windows, the line taps in operation, the resistance budgets) are in doc/results.md, and the design failures met on the way in doc/failures.md.
 
 ## Using it
 

@@ -9,7 +9,7 @@ lawmix is a two-cell distributed downconversion mixer for RF 3.1 to 8.7 GHz on I
 | section L per side | 1.06 nH | lumped spiral model, cells/spiral.spice |
 | capacitance per tap and side | 424 fF | device and wire load, topped up by cap_cmim padding trimmed on each tap's reading in operation on the extracted core at tt |
 | padding | 149 and 124 fF (RF taps 1 and 2), 259 and 249 fF (LO), 240 and 187 fF (IF) | set per tap, because the two cells differ in operation (doc/results.md, line taps in operation) |
-| ladder cutoff 1/(pi sqrt(L C)) | 15.0 GHz at tt, 14.65 GHz lowest over corners (lines bench on the extracted core, CI run of 4ff2725) | the row takes the larger tap of each line |
+| ladder cutoff 1/(pi sqrt(L C)) | 15.0 GHz at tt, 14.65 GHz lowest over corners (lines bench on the extracted core, CI run of 65e560e) | the row takes the larger tap of each line |
 | section delay sqrt(L C) | 21.2 ps | equal on the six taps within 4.1% over corners (the same run) |
 | spiral | L with series Rs and parallel Rp = 256 Rs | Q of 8 at 5.2 GHz, 7.0 at 3.1 and 8.7 GHz (spiral_q bench, CI run) |
 | terminations | rppd 50 ohm a side | RF to vrf, LO to vlocm, IF at both ends to vdd |

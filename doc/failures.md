@@ -92,4 +92,4 @@ With the padding trimmed on the schematic the extracted core read 352 and 351 fF
 
 ## CI over its time budget
 
-On the drawn core CI took 36 to 41 minutes on 8 cores and its bench times added up to 213 to 256 CPU-minutes, over the aims of 30 minutes and 180 CPU-minutes. Most of it was work that bought no accuracy: the offset ramp spent 40 cycles on a fixed 18% span of iref of which about a fifth held the trip points, every code sweep ran 64 separate .op that each stepped gmin from scratch (39 s of a trim run, 53 s of a lines run), and the gain bursts at 4.5, 5.0, 6.0 and 7.5 GHz held 10 ns windows where 4 ns already hold whole cycles of every tone. The offset bench now reads the replica error against iref by .op and ramps 16 cycles about its zero; the code sweeps are one dc sweep of a voltage that B sources decode into the code pins, with the code read back at every point; and those four bursts are 6 ns. The 3.1 and 8.7 GHz bursts keep 10 ns windows, since 2.6 and 8.2 GHz complete whole cycles only in multiples of 10 ns.
+On the drawn core CI took 36 to 41 minutes on 8 cores and its bench times added up to 213 to 256 CPU-minutes, over the aims of 30 minutes and 180 CPU-minutes. Most of it was work that bought no accuracy: the offset ramp spent 40 cycles on a fixed 18% span of iref of which about a fifth held the trip points, every code sweep ran 64 separate .op that each stepped gmin from scratch (39 s of a trim run, 53 s of a lines run), and the gain bursts at 4.5, 5.0, 6.0 and 7.5 GHz held 10 ns windows where 4 ns already hold whole cycles of every tone. The offset bench now reads the replica error against iref by .op and ramps 16 cycles about its zero; the code sweeps are one dc sweep of a voltage that B sources decode into the code pins, with the code read back at every point; and those four bursts are 6 ns. The 3.1 and 8.7 GHz bursts keep 10 ns windows, since 2.6 and 8.2 GHz complete whole cycles only in multiples of 10 ns. The CI run of 65e560e then took 26.5 minutes and 151 CPU-minutes of bench time.

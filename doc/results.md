@@ -145,7 +145,7 @@ The offset bench now takes the replica error against iref by .op at iref 3% eith
 
 ## Review cases E1 and E2
 
-E1, vrf behind vbias: the system bench now prints vrf - vbias at the start of each window. At ss_hot (code 15, one step from the reset code) it reads +0.46 mV at the calibrated window, 1.68 us after cal_done, and -15.9 mV at the reset-code window, 1.5 us after the start, where vrf is still charging from the operating point that the logic's outputs set before reset reached them (`signoff sim` of the system bench at ss_hot, this tree). The gain at the reset code (a stretch row) is therefore read below its settled value; the calibrated gains hold with the lag included.
+E1, vrf behind vbias: the system bench now prints vrf - vbias at the start of each window. In the CI run of 65e560e it reads +2.27, +2.64, +0.46 and +2.26 mV at the calibrated window, 1.68 us after cal_done, at tt, ss_cold, ss_hot and ff_cold (codes 11, 11, 15 and 10; a code step moves vbias by about 6 mV there), and +0.98 and -0.12 mV at the two crossings (codes 14 and 28). At the reset-code window, 1.5 us from the start, it reads -9.3, -12.2, -15.9 and -4.4 mV, because vrf is still charging from the operating point that the logic's outputs set before reset reached them. The calibrated gains are read with under half a code step of lag; the gain at the reset code (a stretch row) is read below its settled value.
 
 E2, settle resolution: the trim bench's calibration at ss_hot was run at four tolerances (scratch runs of scripts/calibration.py trim with the calibration deck's reltol replaced, header and cells of the ss_hot trim run of the CI of 03c82ef, extracted core):
 
@@ -157,6 +157,8 @@ E2, settle resolution: the trim bench's calibration at ss_hot was run at four to
 | 1e-5 | 36.01 | 15 | 0 | 0.0653 LSB |
 
 The settle reading moves by 0.007 LSB from 2e-3 to 1e-5, against the 0.2 LSB row, and the code and trim do not move; at tt 1e-3 and 1e-4 gave 0.051 and 0.0535 LSB. The calibration decks of the trim, offset and drift benches therefore run at reltol 2e-3, which takes about 18% less time than 1e-3 (55 against 45 s for the tt calibration deck of 03c82ef run alone); the gain benches keep 1e-3 through their tone windows.
+
+E3, iref at the ends of its tolerance: signoff/crossings.toml now runs the trim bench in CI with iref at 18 uA at ss_hot and 22 uA at ff_cold. They calibrate to codes 17 and 9 (code margin 14 and 9, code error 1 and 0 LSB, settle 0.079 and 0.045 LSB, `signoff sim signoff/crossings.toml trim` on this tree).
 
 ## Not run yet
 
