@@ -8,7 +8,7 @@ BUILD := build
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup netlist layout extract layout-rc rtl system blocks crossings unit test signoff plots clean
+.PHONY: all setup netlist layout extract layout-rc rtl system blocks crossings unit test signoff plots clean offset300
 
 all: netlist layout rtl
 
@@ -83,6 +83,7 @@ crossings: setup netlist layout extract rtl
 unit: setup rtl
 	$(PYTHON) -m pytest -q tests
 	bash tests/rtl/run.sh
+	bash tests/model/run.sh
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -106,3 +107,39 @@ plots: layout
 
 clean:
 	rm -rf $(BUILD)
+
+# 300 mismatch samples of the offset bench for the datasheet's histogram, outside CI (about 10
+# CPU-hours); JOBS cores at a time
+JOBS ?= 4
+
+offset300: setup netlist layout extract rtl
+	signoff sim signoff/lawmix.toml offset --corner tt --samples 300 -j $(JOBS) --out $(BUILD)/work/offset300
+
+# Datasheet records outside CI, one core: the system stimulus into a 100 ohm differential load
+# beside the high-impedance stage, and the NF bracket with both switch gates at vlocm. The scratch
+# configuration adds their benches to signoff/lawmix.toml. The plots read the last CI run too.
+DATASHEET := $(BUILD)/work/datasheet
+DATASHEET_CORNERS := tt,ss_cold,ss_hot,ff_cold
+
+.PHONY: datasheet-runs
+datasheet-runs: setup netlist layout extract rtl
+	@mkdir -p $(DATASHEET)
+	@printf '%s\n' 'include = "signoff/lawmix.toml"' '' \
+	    '[[bench]]' 'name = "load100"' 'deck = "benches/load100.sp"' \
+	    'post = "python3 scripts/measure.py gain --data $$SIGNOFF_DIR/if.txt --length 4e-9 --window gain_uncal_db=1.502e-6::4.5e9 --window gain_db=4.002e-6::4.5e9 --max-step 2.2e-12"' \
+	    'minutes = 40' '' \
+	    '[[bench]]' 'name = "nf_bracket"' 'deck = "benches/nf_bracket.sp"' > $(DATASHEET)/lawmix_ds.toml
+	signoff sim $(DATASHEET)/lawmix_ds.toml load100 --corner $(DATASHEET_CORNERS) --at rload=100,1e9 -j 1 --out $(DATASHEET)/load100
+	signoff sim $(DATASHEET)/lawmix_ds.toml nf nf_bracket --corner $(DATASHEET_CORNERS) -j 1 --out $(DATASHEET)/nf
+	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) scripts/plot_gain.py $(BUILD)/signoff/lawmix --out doc/gain_corners.png
+	$(PYTHON) scripts/plot_s11.py --lo-off $(BUILD)/signoff/lawmix --operating $(BUILD)/signoff/lawmix --out doc/s11.png
+	$(PYTHON) scripts/plot_nf.py --estimate $(DATASHEET)/nf --bracket $(DATASHEET)/nf --out doc/nf.png
+
+# Gain model records outside CI: the model bench at MODEL_CORNER, then the model on fine grids of
+# RF and LO frequency, LO power and RF power, written as CSV files under build/model_records
+MODEL_CORNER ?= tt
+
+model-records: setup netlist layout extract rtl
+	signoff sim signoff/lawmix.toml model --corner $(MODEL_CORNER) -j 1 --out $(BUILD)/work/model_records
+	$(PYTHON) scripts/model.py records $(BUILD)/work/model_records $(BUILD)/model_records --corner $(MODEL_CORNER)

@@ -69,12 +69,12 @@ cerror cal_error 0 10f
 set wr_singlescale
 set numdgt=12
 set wr_vecnames
-save v(if_p) v(if_n) v(cal_done) v(vdd)
+save v(if_p) v(if_n) v(cal_done) v(vdd) v(rf_s) v(rf_in)
 tran 10p 4.043u 0 50n
 meas tran vdd_level find v(vdd) at=4u
 let half = vdd_level / 2
 meas tran t_done when v(cal_done)=$&half rise=1
 let cycles = (t_done - 1.6u) / 20n
 print cycles
-wrdata if.txt v(if_p) v(if_n)
+wrdata if.txt v(if_p) v(if_n) v(rf_s) v(rf_in)
 .endc

@@ -5,7 +5,7 @@ replica sweep: replica error over every code in both chop states
 .param iref_ua = 20
 
 * must follow RSA/RSB and the count of MK units in the replica
-.param rs_half_w = 2u rs_half_l = 6.48u k_ratio = 12
+.param rs_half_w = 2u rs_half_l = 6.16u k_ratio = 12
 .csparam k_ratio = {k_ratio}
 
 vsupply vdd 0 {vdd}
@@ -27,7 +27,7 @@ xdac vdd iref code4 code3 code2 code1 code0 vbias vpref 0 bias_dac
 xrep vdd vbias vpref vcas step_on chop trim4 trim3 trim2 trim1 trim0 sense_p sense_n 0 replica
 xlob vdd vlocm vcas 0 lo_bias
 
-* tail copy at vbias, drain at the replica drains
+* tail copy at vbias, drain at the replica drains; must follow M1 of cells/mixer_cell.sch
 xtail tail_d vbias 0 0 sg13_lv_nmos w=192u l=0.13u ng=96
 btail tail_d 0 v = (v(xrep.drain_a) + v(xrep.drain_b))/2
 

@@ -38,11 +38,14 @@ xdut vdd 0 rf_in lo_p lo_n if_p if_n iref clk cmp code4 code3 code2 code1 code0
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 * S11 from the port voltage behind a 1 V source in 50 ohm
 ac lin 113 3.1e9 8.7e9
 let s11_db = db(2*v(rf_in) - 1)
 meas ac s11_code0_db max s11_db
+wrdata s11_code0.txt s11_db
 set s0 = "$&s11_code0_db"
 
 alterparam code=31
@@ -50,6 +53,7 @@ reset
 ac lin 113 3.1e9 8.7e9
 let s11_db = db(2*v(rf_in) - 1)
 meas ac s11_code31_db max s11_db
+wrdata s11_code31.txt s11_db
 set s31 = "$&s11_code31_db"
 
 let both = vector(2)

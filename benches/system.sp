@@ -76,7 +76,7 @@ meas tran code_volts0 find v(xdut.code0) at=4u
 let cal_error = error_level gt half
 let code = 16 * (code_volts4 gt half) + 8 * (code_volts3 gt half) + 4 * (code_volts2 gt half) + 2 * (code_volts1 gt half) + (code_volts0 gt half)
 meas tran supply_current avg i(vdd) from=4.002u to=4.006u
-* vrf against vbias at the start of each window: what the RF tail gates still lack of the code held (review case E1)
+* vrf against vbias at the start of each window, since vrf settles through 30 kohm and both 10 pF caps
 meas tran vrf_uncal find v(xdut.xanalog.xcore.vrf) at=1.502u
 meas tran vbias_uncal find v(xdut.xanalog.xcore.vbias) at=1.502u
 meas tran vrf_cal find v(xdut.xanalog.xcore.vrf) at=4.002u

@@ -71,19 +71,16 @@ C {lab_pin.sym} 1060 570 0 0 {name=l107 lab=code0_n}
 C {lab_pin.sym} 1020 600 0 0 {name=l108 lab=code0}
 C {lab_pin.sym} 1060 630 0 0 {name=l109 lab=vdd}
 C {lab_pin.sym} 1060 600 0 0 {name=l110 lab=vdd}
-T {driver} 1080 640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 600 0 0 {name=MI0BN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 570 0 0 {name=l111 lab=code0_buf}
 C {lab_pin.sym} 1280 600 0 0 {name=l112 lab=code0_n}
 C {lab_pin.sym} 1320 630 0 0 {name=l113 lab=vss}
 C {lab_pin.sym} 1320 600 0 0 {name=l114 lab=vss}
-T {driver} 1340 640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 600 0 0 {name=MI0BP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 570 0 0 {name=l115 lab=code0_buf}
 C {lab_pin.sym} 1540 600 0 0 {name=l116 lab=code0_n}
 C {lab_pin.sym} 1580 630 0 0 {name=l117 lab=vdd}
 C {lab_pin.sym} 1580 600 0 0 {name=l118 lab=vdd}
-T {driver} 1600 640 0 0 0.15 0.15 {}
 T {code bit 1: 2 units} -60 690 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MU1 l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l119 lab=unit_bit1}
@@ -96,37 +93,31 @@ C {lab_pin.sym} 280 770 0 0 {name=l127 lab=vbias}
 C {lab_pin.sym} 240 800 0 0 {name=l128 lab=code1_n}
 C {lab_pin.sym} 280 830 0 0 {name=l129 lab=unit_bit1}
 C {lab_pin.sym} 280 800 0 0 {name=l130 lab=vdd}
-T {steer to vbias, 1 um a unit} 300 840 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 800 0 0 {name=MDUMP1 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 770 0 0 {name=l131 lab=vss}
 C {lab_pin.sym} 500 800 0 0 {name=l132 lab=code1_buf}
 C {lab_pin.sym} 540 830 0 0 {name=l133 lab=unit_bit1}
 C {lab_pin.sym} 540 800 0 0 {name=l134 lab=vdd}
-T {dump, drain stays near vbias} 560 840 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 800 0 0 {name=MI1AN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 770 0 0 {name=l135 lab=code1_n}
 C {lab_pin.sym} 760 800 0 0 {name=l136 lab=code1}
 C {lab_pin.sym} 800 830 0 0 {name=l137 lab=vss}
 C {lab_pin.sym} 800 800 0 0 {name=l138 lab=vss}
-T {driver} 820 840 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 800 0 0 {name=MI1AP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 770 0 0 {name=l139 lab=code1_n}
 C {lab_pin.sym} 1020 800 0 0 {name=l140 lab=code1}
 C {lab_pin.sym} 1060 830 0 0 {name=l141 lab=vdd}
 C {lab_pin.sym} 1060 800 0 0 {name=l142 lab=vdd}
-T {driver} 1080 840 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 800 0 0 {name=MI1BN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 770 0 0 {name=l143 lab=code1_buf}
 C {lab_pin.sym} 1280 800 0 0 {name=l144 lab=code1_n}
 C {lab_pin.sym} 1320 830 0 0 {name=l145 lab=vss}
 C {lab_pin.sym} 1320 800 0 0 {name=l146 lab=vss}
-T {driver} 1340 840 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 800 0 0 {name=MI1BP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 770 0 0 {name=l147 lab=code1_buf}
 C {lab_pin.sym} 1540 800 0 0 {name=l148 lab=code1_n}
 C {lab_pin.sym} 1580 830 0 0 {name=l149 lab=vdd}
 C {lab_pin.sym} 1580 800 0 0 {name=l150 lab=vdd}
-T {driver} 1600 840 0 0 0.15 0.15 {}
 T {code bit 2: 4 units} -60 890 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MU2 l=1u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 0 {name=l151 lab=unit_bit2}
@@ -139,37 +130,31 @@ C {lab_pin.sym} 280 970 0 0 {name=l167 lab=vbias}
 C {lab_pin.sym} 240 1000 0 0 {name=l168 lab=code2_n}
 C {lab_pin.sym} 280 1030 0 0 {name=l169 lab=unit_bit2}
 C {lab_pin.sym} 280 1000 0 0 {name=l170 lab=vdd}
-T {steer to vbias, 1 um a unit} 300 1040 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 1000 0 0 {name=MDUMP2 l=0.13u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 970 0 0 {name=l171 lab=vss}
 C {lab_pin.sym} 500 1000 0 0 {name=l172 lab=code2_buf}
 C {lab_pin.sym} 540 1030 0 0 {name=l173 lab=unit_bit2}
 C {lab_pin.sym} 540 1000 0 0 {name=l174 lab=vdd}
-T {dump, drain stays near vbias} 560 1040 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 1000 0 0 {name=MI2AN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 970 0 0 {name=l175 lab=code2_n}
 C {lab_pin.sym} 760 1000 0 0 {name=l176 lab=code2}
 C {lab_pin.sym} 800 1030 0 0 {name=l177 lab=vss}
 C {lab_pin.sym} 800 1000 0 0 {name=l178 lab=vss}
-T {driver} 820 1040 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1000 0 0 {name=MI2AP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 970 0 0 {name=l179 lab=code2_n}
 C {lab_pin.sym} 1020 1000 0 0 {name=l180 lab=code2}
 C {lab_pin.sym} 1060 1030 0 0 {name=l181 lab=vdd}
 C {lab_pin.sym} 1060 1000 0 0 {name=l182 lab=vdd}
-T {driver} 1080 1040 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1000 0 0 {name=MI2BN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 970 0 0 {name=l183 lab=code2_buf}
 C {lab_pin.sym} 1280 1000 0 0 {name=l184 lab=code2_n}
 C {lab_pin.sym} 1320 1030 0 0 {name=l185 lab=vss}
 C {lab_pin.sym} 1320 1000 0 0 {name=l186 lab=vss}
-T {driver} 1340 1040 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1000 0 0 {name=MI2BP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 970 0 0 {name=l187 lab=code2_buf}
 C {lab_pin.sym} 1540 1000 0 0 {name=l188 lab=code2_n}
 C {lab_pin.sym} 1580 1030 0 0 {name=l189 lab=vdd}
 C {lab_pin.sym} 1580 1000 0 0 {name=l190 lab=vdd}
-T {driver} 1600 1040 0 0 0.15 0.15 {}
 T {code bit 3: 8 units} -60 1090 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MU3 l=1u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l191 lab=unit_bit3}
@@ -182,37 +167,31 @@ C {lab_pin.sym} 280 1170 0 0 {name=l223 lab=vbias}
 C {lab_pin.sym} 240 1200 0 0 {name=l224 lab=code3_n}
 C {lab_pin.sym} 280 1230 0 0 {name=l225 lab=unit_bit3}
 C {lab_pin.sym} 280 1200 0 0 {name=l226 lab=vdd}
-T {steer to vbias, 1 um a unit} 300 1240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 1200 0 0 {name=MDUMP3 l=0.13u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 1170 0 0 {name=l227 lab=vss}
 C {lab_pin.sym} 500 1200 0 0 {name=l228 lab=code3_buf}
 C {lab_pin.sym} 540 1230 0 0 {name=l229 lab=unit_bit3}
 C {lab_pin.sym} 540 1200 0 0 {name=l230 lab=vdd}
-T {dump, drain stays near vbias} 560 1240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 1200 0 0 {name=MI3AN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 1170 0 0 {name=l231 lab=code3_n}
 C {lab_pin.sym} 760 1200 0 0 {name=l232 lab=code3}
 C {lab_pin.sym} 800 1230 0 0 {name=l233 lab=vss}
 C {lab_pin.sym} 800 1200 0 0 {name=l234 lab=vss}
-T {driver} 820 1240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1200 0 0 {name=MI3AP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 1170 0 0 {name=l235 lab=code3_n}
 C {lab_pin.sym} 1020 1200 0 0 {name=l236 lab=code3}
 C {lab_pin.sym} 1060 1230 0 0 {name=l237 lab=vdd}
 C {lab_pin.sym} 1060 1200 0 0 {name=l238 lab=vdd}
-T {driver} 1080 1240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1200 0 0 {name=MI3BN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 1170 0 0 {name=l239 lab=code3_buf}
 C {lab_pin.sym} 1280 1200 0 0 {name=l240 lab=code3_n}
 C {lab_pin.sym} 1320 1230 0 0 {name=l241 lab=vss}
 C {lab_pin.sym} 1320 1200 0 0 {name=l242 lab=vss}
-T {driver} 1340 1240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1200 0 0 {name=MI3BP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 1170 0 0 {name=l243 lab=code3_buf}
 C {lab_pin.sym} 1540 1200 0 0 {name=l244 lab=code3_n}
 C {lab_pin.sym} 1580 1230 0 0 {name=l245 lab=vdd}
 C {lab_pin.sym} 1580 1200 0 0 {name=l246 lab=vdd}
-T {driver} 1600 1240 0 0 0.15 0.15 {}
 T {code bit 4: 16 units} -60 1290 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MU4 l=1u w=256u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 0 {name=l247 lab=unit_bit4}
@@ -225,37 +204,31 @@ C {lab_pin.sym} 280 1370 0 0 {name=l311 lab=vbias}
 C {lab_pin.sym} 240 1400 0 0 {name=l312 lab=code4_n}
 C {lab_pin.sym} 280 1430 0 0 {name=l313 lab=unit_bit4}
 C {lab_pin.sym} 280 1400 0 0 {name=l314 lab=vdd}
-T {steer to vbias, 1 um a unit} 300 1440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 1400 0 0 {name=MDUMP4 l=0.13u w=16u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 1370 0 0 {name=l315 lab=vss}
 C {lab_pin.sym} 500 1400 0 0 {name=l316 lab=code4_buf}
 C {lab_pin.sym} 540 1430 0 0 {name=l317 lab=unit_bit4}
 C {lab_pin.sym} 540 1400 0 0 {name=l318 lab=vdd}
-T {dump, drain stays near vbias} 560 1440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 1400 0 0 {name=MI4AN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 1370 0 0 {name=l319 lab=code4_n}
 C {lab_pin.sym} 760 1400 0 0 {name=l320 lab=code4}
 C {lab_pin.sym} 800 1430 0 0 {name=l321 lab=vss}
 C {lab_pin.sym} 800 1400 0 0 {name=l322 lab=vss}
-T {driver} 820 1440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1400 0 0 {name=MI4AP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 1370 0 0 {name=l323 lab=code4_n}
 C {lab_pin.sym} 1020 1400 0 0 {name=l324 lab=code4}
 C {lab_pin.sym} 1060 1430 0 0 {name=l325 lab=vdd}
 C {lab_pin.sym} 1060 1400 0 0 {name=l326 lab=vdd}
-T {driver} 1080 1440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1400 0 0 {name=MI4BN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 1370 0 0 {name=l327 lab=code4_buf}
 C {lab_pin.sym} 1280 1400 0 0 {name=l328 lab=code4_n}
 C {lab_pin.sym} 1320 1430 0 0 {name=l329 lab=vss}
 C {lab_pin.sym} 1320 1400 0 0 {name=l330 lab=vss}
-T {driver} 1340 1440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1400 0 0 {name=MI4BP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 1370 0 0 {name=l331 lab=code4_buf}
 C {lab_pin.sym} 1540 1400 0 0 {name=l332 lab=code4_n}
 C {lab_pin.sym} 1580 1430 0 0 {name=l333 lab=vdd}
 C {lab_pin.sym} 1580 1400 0 0 {name=l334 lab=vdd}
-T {driver} 1600 1440 0 0 0.15 0.15 {}
 T {mirror diode} -60 1490 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MDIODE l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 0 {name=l335 lab=vbias}

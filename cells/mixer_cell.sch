@@ -25,7 +25,9 @@ C {lab_pin.sym} 20 230 0 0 {name=p11 lab=vss}
 C {lab_pin.sym} 20 200 0 1 {name=p12 lab=vss}
 T {192 um reaches 48 mS with the LO on at ss_hot near 6.6 mA. A 128 um tail
 under 100 um switches peaked at 43.5 mS there, its drain out of saturation.
-Gate area is capped by the RF line cutoff.} 40 250 0 0 0.2 0.2 {}
+Gate area is capped by the RF line cutoff. The replica units (tail/32 plus 4%),
+the DAC's mirror diode (tail/12), the line padding and the tail copy in
+benches/replica_sweep.sp follow this size.} 40 250 0 0 0.2 0.2 {}
 C {ipin.sym} -300 -100 0 0 {name=p20 lab=rf}
 C {ipin.sym} -300 -80 0 0 {name=p21 lab=lop}
 C {ipin.sym} -300 -60 0 0 {name=p22 lab=lon}

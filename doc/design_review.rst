@@ -278,8 +278,14 @@ few probe runs at tt on a scratch copy and the logic run alone in Icarus.
      - A missing iref leaves both sense nodes at vdd, so every decision is noise, and the logic
        raises cal_error in only 35 to 180 of 200 such calibrations.
      - medium
-     - Not fixed yet: the logic's iref check belongs to the work on the logic and its flow.
-     - Listed in signoff/pending.
+     - The logic now also raises cal_error when its searches disagree (chop codes, coarse and
+       chop 0 codes, the two trims) or a repeated first decision contradicts a clear result. It
+       flags all 400 random-comparator calibrations of the logic testbench; over 20 other seeds
+       3 of 8000 pass, because 36 cycles leave no more decisions to spend. A direct check that
+       iref is present would need a port and is not done. The whole circuit with iref off
+       calibrates to codes 29 and 0 in the chop states and raises cal_error.
+     - logic_bench (random-comparator cases), calibration_clean rows (no false alarm with iref
+       present), a scratch trim run with iref at 0 A.
    * - D4
      - The replica step I_s R_s was about 112 mV at tt against the 100 mV of the specification.
      - low
@@ -289,20 +295,22 @@ few probe runs at tt on a scratch copy and the logic run alone in Icarus.
    * - D5
      - The NF estimate holds the reset code at 5 GHz only.
      - low
-     - Not fixed yet: it comes with the datasheet's NF runs.
-     - Listed in signoff/pending.
+     - The nf bench now calibrates the code by a dc sweep of the code and gives the estimate at
+       the five RF points; a bracket with both switch gates at vlocm runs outside CI.
+     - noise_figure (stretch) at every corner; doc/datasheet.md (NF estimate and bracket).
    * - D6
      - The gain rows hold into a high-impedance IF load only; a 100 ohm differential load costs
        3.4 dB.
      - medium
-     - Kept as a port requirement (README's port table). The 100 ohm figure goes into the
-       datasheet.
-     - Listed in signoff/pending with the datasheet.
+     - Kept as a port requirement (README's port table). benches/load100.sp gives the gain into
+       100 ohm beside the high-impedance gain at every corner (3.2 to 3.7 dB lower).
+     - doc/datasheet.md (gain into a 100 ohm load), a record outside CI.
    * - D7
      - S11 is measured with the LO off only, and the LO leaks to the IF port at about +0.8 dBm.
      - low
-     - Not fixed yet: the operating S11 and the LO leakage come with the datasheet.
-     - Listed in signoff/pending with the datasheet.
+     - The band bench now also prints S11 in operation at the five RF points from the reflected
+       wave and the LO level at the IF port over the same windows.
+     - band bench (s11_operating_max_db, lo_leak_max_dbm) at every corner; doc/datasheet.md.
 
 Review of the plan for the drawn core and the model
 ---------------------------------------------------
@@ -322,8 +330,8 @@ Review of the plan for the drawn core and the model
      - high
      - The padding fault is aimed at lines_delay, read tap to tap. The model's circuit fault (the
        steered copy k I_s with half its units) comes with the model.
-     - The lo_padding_half fault in signoff/lawmix.toml. The model fault is listed in
-       signoff/pending.
+     - The lo_padding_half fault (lines_delay) and the steered_half fault (model_band) in
+       signoff/lawmix.toml.
    * - L2
      - A gate-network budget of an RC corner at three times 8.7 GHz allows 19 ohm, which costs
        about 2 dB at 8.7 GHz, and a capacitance-only extraction shows no resistance.
@@ -345,13 +353,13 @@ Review of the plan for the drawn core and the model
        answer, and a tolerance test passes on NaN.
      - high
      - The closed form 2 cosh(gamma / 2) for n = 2, and a NaN fails the test.
-     - Comes with the model; listed in signoff/pending.
+     - The model's unit tests in Icarus (tests/model), which a NaN fails.
    * - L5
      - The stock IHP flow repairs one corner and its clock tree breaks the fanout limit of 8.
      - medium
      - CORNERS = slow fast with both library lists, a hold margin, a cluster size of 8 at most and
        the 5% derate in the SDC.
-     - Comes with the flow; listed in signoff/pending.
+     - flow bench (flow_violations, flow_setup_slack, flow_hold_slack).
 
 Review of the plan with the drawn core
 --------------------------------------
@@ -432,3 +440,37 @@ signoff/pending until its run exists.
        covers 4 mV at the drains either way (2.4 mV at the gates) whatever the code; the bench
        still fails when no trip is found.
      - sense_offset and raw_offset (30 samples at tt).
+
+Findings of the model and the logic's flow
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Equation (10)'s ladder factor 1 / (1 - (omega / omega_c)^2) holds for image-matched ends;
+       on lawmix's rppd-terminated half sections it put the model 1.06 dB above the transistors
+       at tt and 1.87 dB at ff_cold.
+     - high
+     - The model computes the ladder factor from an ABCD chain of the actual sections, taps and
+       ends, which gives the paper's value with image-matched ends (unit test), and refers the
+       gain to the terminations at the corner.
+     - model_agreement at every corner; tests/model.
+   * - M2
+     - The tail gm with the LO on sat 3 to 7% above 8 k / R_s at the calibrated code (1.067 at
+       ff_cold).
+     - medium
+     - Replica pair 4% wider than an eighth of the tail, R_s 4.9% shorter and I_s 4.9% larger,
+       so every corner keeps its code and gain (doc/failures.md).
+     - gm_ratio at every corner.
+   * - M3
+     - The new agreement checks of the logic could raise cal_error in a working calibration.
+     - medium
+     - Limits of 3 codes and 4 trim LSB against spreads of at most 2 seen with iref present.
+     - calibration_clean rows (corners, 20 samples, iref corners, crossings).

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Tone amplitudes, conversion gain and IIP3 from ngspice wrdata files."""
+"""Tone amplitudes, conversion gain, IIP3, RF port match and LO leakage from ngspice wrdata files."""
 
 import argparse
 import math
@@ -88,6 +88,22 @@ def iip3_dbm(fundamental_v, intermod_v, input_dbm):
     return input_dbm + 10 * math.log10(fundamental_v / worst)  # 20 log10(ratio) / 2
 
 
+def dbm_into(peak_v, reference_ohm):
+    """Power of a tone of the given peak voltage into a resistance, in dBm."""
+    if peak_v <= 0:
+        raise MeasureError("no tone")
+    return 10 * math.log10(peak_v**2 / (2 * reference_ohm) / 1e-3)
+
+
+def reflection(time, source, port, frequency, start, length):
+    """Reflection coefficient of a port behind a 50 ohm source, from the source's open voltage and the port voltage:
+    the incident wave is half the source voltage, and the reflected wave is the port voltage less that half."""
+    incident = tone(time, source, frequency, start, length) / 2
+    if abs(incident) < 1e-9:
+        raise MeasureError(f"the source holds no tone at {frequency:g} Hz in the window at {start:g} s")
+    return (tone(time, port, frequency, start, length) - incident) / incident
+
+
 def differential(path, positive, negative):
     time, (plus, minus) = read_wrdata(path, [positive, negative])
     return time, plus - minus
@@ -151,14 +167,55 @@ def command_iip3(args):
     print(f"iip3_dbm = {iip3_dbm(fundamental, products, args.input_dbm):.6g}")
 
 
+def lo_windows(args):
+    """Windows with their LO, each holding whole cycles of the LO, the RF above it and the IF."""
+    for entry in args.window:
+        name, start, length, lo = parse_window(entry, args.length)
+        if lo is None:
+            raise MeasureError(f"window {entry!r} names no LO frequency")
+        for frequency in (lo, lo + args.frequency, args.frequency):
+            whole_cycles(frequency, length)
+        yield name, start, length, lo
+
+
+def command_s11(args):
+    time, (source, port) = read_wrdata(args.data, [args.source, args.port])
+    readings = {}
+    for name, start, length, lo in lo_windows(args):
+        step = checked_window(time, start, length, args.max_step)
+        gamma = reflection(time, source, port, lo + args.frequency, start, length)
+        if abs(gamma) == 0:
+            raise MeasureError(f"window {name}: no reflected wave at all")
+        readings[name] = 20 * math.log10(abs(gamma))
+        print(f"step_ps_{name} = {1e12 * step:.4g}")
+        print(f"{name} = {readings[name]:.6g}")
+    if args.summary:
+        print(f"s11_operating_max_db = {max(readings.values()):.6g}")
+
+
+def command_leakage(args):
+    time, value = differential(args.data, args.positive, args.negative)
+    readings = {}
+    for name, start, length, lo in lo_windows(args):
+        step = checked_window(time, start, length, args.max_step)
+        amplitude = abs(tone(time, value, lo, start, length))
+        readings[name] = dbm_into(amplitude, args.load_ohm)
+        print(f"step_ps_{name} = {1e12 * step:.4g}")
+        print(f"lo_mv_{name} = {1e3 * amplitude:.6g}")
+        print(f"{name} = {readings[name]:.6g}")
+    if args.summary:
+        print(f"lo_leak_max_dbm = {max(readings.values()):.6g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     sub = parser.add_subparsers(dest="command", required=True)
-    for name in ("gain", "iip3"):
+    for name in ("gain", "iip3", "s11", "leakage"):
         one = sub.add_parser(name)
         one.add_argument("--data", required=True)
-        one.add_argument("--positive", default="v(if_p)")
-        one.add_argument("--negative", default="v(if_n)")
+        if name != "s11":
+            one.add_argument("--positive", default="v(if_p)")
+            one.add_argument("--negative", default="v(if_n)")
         one.add_argument("--length", type=float, required=True)
         one.add_argument("--max-step", type=float, required=True, help="largest simulation step allowed in a window, s")
     gain = sub.choices["gain"]
@@ -170,9 +227,19 @@ def main(argv=None):
     iip3.add_argument("--start", type=float, required=True)
     iip3.add_argument("--if-tones", type=float, nargs=2, required=True)
     iip3.add_argument("--input-dbm", type=float, required=True, help="available power of each RF tone")
+    lo_help = "FIGURE=START[:LENGTH]:LO in seconds and hertz; the RF is LO + --frequency"
+    s11 = sub.choices["s11"]
+    s11.add_argument("--source", default="v(rf_s)", help="open voltage of the RF source behind its 50 ohm")
+    s11.add_argument("--port", default="v(rf_in)")
+    leakage = sub.choices["leakage"]
+    leakage.add_argument("--load-ohm", type=float, default=IF_REFERENCE_OHM, help="differential resistance the leakage power is referred to")
+    for one in (s11, leakage):
+        one.add_argument("--frequency", type=float, default=0.5e9, help="IF, Hz")
+        one.add_argument("--window", action="append", required=True, help=lo_help)
+        one.add_argument("--summary", action="store_true", help="also print the highest reading")
     args = parser.parse_args(argv)
     try:
-        {"gain": command_gain, "iip3": command_iip3}[args.command](args)
+        {"gain": command_gain, "iip3": command_iip3, "s11": command_s11, "leakage": command_leakage}[args.command](args)
     except MeasureError as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1

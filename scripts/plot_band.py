@@ -40,7 +40,7 @@ def main(argv):
     axes.axhline(-2.0, color="grey", linestyle="--", linewidth=1)
     axes.set_xlabel("RF frequency (GHz), LO 0.5 GHz below")
     axes.set_ylabel("conversion gain (dB)")
-    axes.set_title("Calibrated gain, schematic, band bench")
+    axes.set_title("Calibrated gain, extracted core, band bench")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()

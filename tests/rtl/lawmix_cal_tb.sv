@@ -58,10 +58,25 @@ module lawmix_cal_tb;
         return v;
     endfunction
 
+    // Comparator stand-ins for a missing iref: random decisions with ones_percent ones, or
+    // decisions that alternate. flip_settle and flip_release invert the model's decision in
+    // the cycles whose answers the logic reads as repeats of a search's first decision.
+    int  ones_percent = -1;
+    int  comparator_seed = 11;
+    bit  alternate = 1'b0;
+    bit  flip_settle = 1'b0;
+    bit  flip_release = 1'b0;
+
     // comparator strobes on the falling edge and holds until the next one
     always @(negedge clk) begin
         if (stuck >= 0)
             cmp <= #1 stuck[0];
+        else if (ones_percent >= 0)
+            cmp <= #1 (($urandom(comparator_seed) % 100) < ones_percent);
+        else if (alternate)
+            cmp <= #1 ~cmp;
+        else if ((flip_settle && dut.settle_count != 2'd0) || (flip_release && dut.release_sync == 2'b01))
+            cmp <= #1 !(sense(code, trim, chop, step_on) > 0.0);
         else
             cmp <= #1 (sense(code, trim, chop, step_on) > 0.0);
     end
@@ -209,11 +224,26 @@ module lawmix_cal_tb;
             check_case(r_theta, r_pair, r_chain, r_residual, 1'b0);
         end
 
-        // odd sums: a residual of 1 LSB makes the chop codes differ by 2, 1.5 LSB by 3
+        // unequal chop codes, with even and odd sums
         check_case(12.5, 0.0, 0.0, 2.0, 1'b0);
         check_case(12.5, 0.0, 0.0, 3.0, 1'b0);
-        check_case(12.5, 0.0, 0.0, -3.0, 1'b0);
+        check_case(12.0, 0.0, 0.0, -3.0, 1'b0);
         check_case(20.3, 4.0, -1.0, 2.9, 1'b0);
+
+        // chop codes 4 apart, more than a nulled chain leaves
+        check_case(12.5, 0.0, 0.0, -3.0, 1'b1);
+        check_case(12.5, 0.0, 0.0, 4.0, 1'b1);
+
+        // a repeat of a clear first decision that disagrees, then one whose results are
+        // too close to the start to judge
+        flip_settle = 1'b1;
+        check_case(8.0, 0.0, 0.0, 0.0, 1'b1);
+        check_case(16.2, 0.0, 0.0, 0.0, 1'b0);
+        flip_settle = 1'b0;
+        flip_release = 1'b1;
+        check_case(16.0, 0.0, 6.0, 0.0, 1'b1);
+        check_case(16.0, 0.0, 1.5, 0.0, 1'b0);
+        flip_release = 1'b0;
 
         // rails: code at 0 and 31, trim magnitude at 15 either sign, cmp stuck (no iref)
         check_case(-4.0, 0.0, 0.0, 0.0, 1'b1);
@@ -231,6 +261,20 @@ module lawmix_cal_tb;
         stuck = 1;
         check_case(16.0, 0.0, 0.0, 0.0, 1'b1);
         stuck = -1;
+
+        // no iref: every decision is offset and noise, so every calibration must end in cal_error
+        ones_percent = 50;
+        for (int k = 0; k < 200; k++)
+            check_case(16.0, 0.0, 0.0, 0.0, 1'b1);
+        ones_percent = 90;
+        for (int k = 0; k < 200; k++)
+            check_case(16.0, 0.0, 0.0, 0.0, 1'b1);
+        ones_percent = -1;
+        alternate = 1'b1;
+        check_case(16.0, 0.0, 0.0, 0.0, 1'b1);
+        repeat (3) @(posedge clk);
+        check_case(16.0, 0.0, 0.0, 0.0, 1'b1);
+        alternate = 1'b0;
 
         // a result is held until the next reset
         repeat (20) @(posedge clk);

@@ -14,13 +14,13 @@ Each cell is an sg13_lv_nmos tail under an NMOS switch pair. The tail gates tap 
  vdd -- 50 -- if_a -L/2- if_1 -L- if_2 -L/2- if_p/n -- 50 -- vdd
 
  iref -> bias_dac (7 + code units of 28 uA) -> mirror diode (tail/12) -> vbias
- vbias +/- 56 mV -> replica (tail/8 pair, chop, step, trim) -> strongarm -> lawmix_cal
+ vbias +/- 50 mV -> replica (tail/8 + 4% pair, chop, step, trim) -> strongarm -> lawmix_cal
  clk, rst_n -> lawmix_cal -> code[4:0], trim[4:0], chop, step_on -> cal_done, cal_error
 ```
 
-The replica is an eighth-scale copy of one tail as two devices whose gates sit a step apart around vbias. The step is a current through a centre-tapped rppd R_s, and a copy k I_s of that current is steered into one replica drain. The drain difference crosses zero where the replica gm equals k / R_s, so the search sets gm_tail = 8 k / R_s, a ratio of rppd values like the terminations. The comparator is a StrongARM latch clocked on the falling edge of clk, whose SR latch holds the decision for the logic at the next rising edge.
+The replica is a scaled copy of one tail (an eighth of it, plus 4%) as two devices whose gates sit a step apart around vbias. The step is a current through a centre-tapped rppd R_s, and a copy k I_s of that current is steered into one replica drain. The drain difference crosses zero where the replica gm equals k / R_s, so the search sets gm_tail = 8 k / R_s, a ratio of rppd values like the terminations. The pair is 4% wider than an eighth of the tail because the tail's gm with the LO on runs that much above eight times the replica's DC gm at the same vbias. The comparator is a StrongARM latch clocked on the falling edge of clk, whose SR latch holds the decision for the logic at the next rising edge.
 
-lawmix_cal (SystemVerilog) first nulls the sense chain with the step off (a sign decision and a 4-bit trim search), then searches the 5-bit code with the step on, nulls again at the code it found, and searches the code once in each chop state. It loads the rounded mean of the two chop codes and raises cal_done on the 36th rising clock edge after reset is released (the first two of them pass through the reset synchroniser). The second null is there because the trim is a fixed current while the pair's offset current scales with gm. cal_error is raised with cal_done when the final trim or either chop code ends at a rail, which also catches a missing iref.
+lawmix_cal (SystemVerilog) first nulls the sense chain with the step off (a sign decision and a 4-bit trim search), then searches the 5-bit code with the step on, nulls again at the code it found, and searches the code once in each chop state. It loads the rounded mean of the two chop codes and raises cal_done on the 36th rising clock edge after reset is released (the first two of them pass through the reset synchroniser). The second null is there because the trim is a fixed current while the pair's offset current scales with gm. cal_error is raised with cal_done when a result ends at a rail, or when the searches disagree more than a working sense chain lets them: the two chop codes more than 3 apart, the coarse code more than 3 from the chop 0 code, the two trims more than 4 LSB apart, or a repeat of a search's first decision that contradicts a result at least 3 codes (or trim LSB) from where the search started. A missing iref leaves every decision to noise, and the logic then raises cal_error in all 400 random-comparator calibrations of its testbench (3 of 8000 with other seeds pass).
 
 The core (both cells with their terminations and padding, the DC blocks, the vrf network, the replica and bias_dac) is drawn by layout/lawmix_core.py, one KLayout script that places IHP's SG13_dev PCells and draws every wire. It reads every device size from the xschem netlists, so a size changed in a schematic reaches the layout and LVS compares the two. The replica sits between the two tails with its pair units in an ABBA/BAAB common centroid, the DAC units form a common-centroid array with the vpref diode in its middle, all rppd strips share one unit width, and the LO and IF halves of each cell are mirror images. The taps are pins on the core's edge in line order, so that the three rows of lumped spirals sit outside it. The padding is trimmed on the tap capacitance read in operation on the extracted core.
 
@@ -33,12 +33,12 @@ The core (both cells with their terminations and padding, the DC blocks, the vrf
 | vdd, vss | supply | 1.08 to 1.32 V, one supply for analog and logic |
 | rf_in | in | 50 ohm single-ended, -20 dBm nominal, AC-coupled on chip (10 pF) |
 | lo_p, lo_n | in | 100 ohm differential, 7 dBm, AC-coupled on chip (10 pF each) |
-| if_p, if_n | out | IF line output. The line is terminated on chip at both ends (50 ohm per side to vdd at each end), so the port is a source of about 50 ohm differential at about vdd - 0.2 V. It must drive a high-impedance input of at most 150 fF per side with no DC load. A 100 ohm differential load would cost about 3.5 dB of gain (a hand estimate, not simulated). |
+| if_p, if_n | out | IF line output. The line is terminated on chip at both ends (50 ohm per side to vdd at each end), so the port is a source of about 50 ohm differential at about vdd - 0.2 V. It must drive a high-impedance input of at most 150 fF per side with no DC load. A 100 ohm differential load costs 3.2 to 3.7 dB of gain over the corners (doc/datasheet.md). |
 | iref | in | 20 uA within 10%, flowing into the IP from the chip's bias generator |
 | clk | in | 50 MHz calibration clock. It may stop once cal_done is high, and the code then holds. |
 | rst_n | in | Low holds the code at 16, the trim at 0 and cal_done and cal_error low, with or without a clock. Its release may be asynchronous: a synchroniser starts calibration two rising clock edges later. |
 | cal_done | out | High once the calibrated code is loaded |
-| cal_error | out | High with cal_done when the trim or a chop code ended at a rail |
+| cal_error | out | High with cal_done when a result ended at a rail or the searches disagreed (a missing iref, a broken sense chain) |
 
 Keep the LO and RF quiet from reset release until cal_done and a further 1.5 us, while vrf and the tail gates settle through the 30 kohm feed (five time constants).
 

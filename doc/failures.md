@@ -93,3 +93,7 @@ With the padding trimmed on the schematic the extracted core read 352 and 351 fF
 ## CI over its time budget
 
 On the drawn core CI took 36 to 41 minutes on 8 cores and its bench times added up to 213 to 256 CPU-minutes, over the aims of 30 minutes and 180 CPU-minutes. Most of it was work that bought no accuracy: the offset ramp spent 40 cycles on a fixed 18% span of iref of which about a fifth held the trip points, every code sweep ran 64 separate .op that each stepped gmin from scratch (39 s of a trim run, 53 s of a lines run), and the gain bursts at 4.5, 5.0, 6.0 and 7.5 GHz held 10 ns windows where 4 ns already hold whole cycles of every tone. The offset bench now reads the replica error against iref by .op and ramps 16 cycles about its zero; the code sweeps are one dc sweep of a voltage that B sources decode into the code pins, with the code read back at every point; and those four bursts are 6 ns. The 3.1 and 8.7 GHz bursts keep 10 ns windows, since 2.6 and 8.2 GHz complete whole cycles only in multiples of 10 ns. The CI run of 65e560e then took 26.5 minutes and 151 CPU-minutes of bench time.
+
+## Tail gm above its target with the LO on
+
+The first model bench read the tail gm with the LO on at the calibrated code 3 to 7% above 8 k / R_s (1.038 at tt, 1.067 at ff_cold, where the project allows 5%), although the code lands just below the replica's crossing. With the LO on, the tail's mean gm is 4 to 10% above eight times the replica's DC gm at the same vbias (the replica sweep at tt showed 5% on DC gm alone). A first fix made the pair 4% wider than an eighth of the tail (6.24 um units) and R_s 3.9% shorter, to keep the calibrated gm where it was. The ratio then read 0.999 at tt and 1.028 at ff_cold, but ss_cold fell from code 11 to 10 (0.24 dB less gain), because its replica error at code 11 had been only +0.17 mV of a 4.6 mV step, and the temperature_drift row at ss_cold has 0.1 dB of margin. R_s was then made 4.9% shorter and I_s 4.9% larger: every corner calibrates to its former code (11, 11, 15 and 10), the 5 GHz gains and the held-code gain at ss_cold read as before (0.603, 0.711, 0.017 and 1.162 dB, and -1.897 dB), gm_ratio reads 0.989, 0.993, 0.981 and 1.017, and the step is 99.9 mV at tt (scratch runs of the model, drift and replica_sweep benches on a copy of the tree with these sizes).

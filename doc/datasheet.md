@@ -1,0 +1,201 @@
+# lawmix datasheet
+
+lawmix is a downconversion mixer for the receive path of a multiband ultra-wideband radio, delivered as hard IP on IHP SG13G2. It covers RF 3.1 to 8.7 GHz with the LO 0.5 GHz below the RF, so the IF is 0.5 GHz. Two single-balanced cells are tapped along three artificial LC lines (a distributed mixer), which keeps the gain flat over the band. At start-up the IP trims its own tail bias, so that the tail transconductance becomes a fixed ratio of rppd conductances and the conversion gain follows the line terminations rather than the process.
+
+Every figure below names the run that made it and says whether it comes from the extracted core, the schematics or the real-number model.
+
+## Block diagram
+
+```
+             10 pF                                             50 ohm
+ rf_in ---||--- L/2 --+-- L --+-- L/2 --------------------------/\/\-- vrf -- 30 kohm -- vbias
+                      |       |
+                    tail 1  tail 2        (sg13_lv_nmos, 192 um each)
+                      |       |
+ lo_p/n ---||-- L/2 --+-- L --+-- L/2 -- 50 ohm a side -- vlocm (0.92 vdd)
+                    switch  switch        (150 um pairs)
+                    pair 1  pair 2
+ vdd -- 50 ohm -- L/2 --+-- L --+-- L/2 --+-- if_p/n, 50 ohm a side to vdd
+                                          |
+                                     next stage (high impedance)
+
+ iref --> bias_dac (7 + code units) --> mirror diode --> vbias
+ vbias --> replica (tail/8 pair, 100 mV step) --> StrongARM --> lawmix_cal --> code, trim
+ clk, rst_n --> lawmix_cal --> cal_done, cal_error
+```
+
+Each line section is 1.06 nH per side with 424 fF per tap and side, so the three lines share one section delay (21.2 ps) and the IF currents of the two cells add in phase at the IF output. The spirals are lumped models with a Q of 8 and sit outside the drawn core. The core itself (cells, terminations, padding, DC blocks, vrf network, replica and DAC) is 563.5 x 148.4 um.
+
+## Ports
+
+| port | type | direction | level |
+|---|---|---|---|
+| vdd | supply | in | 1.08 to 1.32 V, one supply for analog and logic |
+| vss | ground | in | 0 V |
+| rf_in | analog, single-ended | in | 50 ohm, -20 dBm nominal, AC-coupled on chip (10 pF), DC level 0 V |
+| lo_p, lo_n | analog, differential | in | 100 ohm, 7 dBm (1 V peak differential at the port), AC-coupled on chip (10 pF each) |
+| if_p, if_n | analog, differential | out | about 50 ohm differential source at about vdd - 0.2 V, terminated on chip at both line ends |
+| iref | analog current | in | 20 uA within 10%, flowing into the pin |
+| clk | digital | in | 50 MHz, CMOS levels (0 and vdd) |
+| rst_n | digital | in | active low, CMOS levels, release may be asynchronous |
+| cal_done | digital | out | high once the calibrated code is loaded |
+| cal_error | digital | out | high with cal_done when the trim or a chop code ended at a rail |
+
+The IF port must drive a high-impedance input of at most 150 fF per side with no DC load. Every gain in this datasheet is taken into that load, except where the 100 ohm load is named.
+
+## Operating conditions
+
+| quantity | range |
+|---|---|
+| supply | 1.08 to 1.32 V |
+| temperature | -40 to 105 C |
+| iref | 18 to 22 uA |
+| LO | 7 dBm from 100 ohm differential, 2.6 to 8.2 GHz |
+| RF | -20 dBm from 50 ohm, 3.1 to 8.7 GHz |
+| clk | 50 MHz during calibration, may stop afterwards |
+
+Verification runs at four corners. Resistors and capacitors go to their worst case beside slow devices and to their best case beside fast ones.
+
+| corner | devices | vdd | temperature | rppd and cmim |
+|---|---|---|---|---|
+| tt | typical | 1.2 V | 27 C | typical |
+| ss_cold | slow | 1.08 V | -40 C | worst case |
+| ss_hot | slow | 1.08 V | 105 C | worst case |
+| ff_cold | fast | 1.32 V | -40 C | best case |
+
+## Start-up and calibration
+
+While rst_n is low the code is held at 16, the trim at 0, and cal_done and cal_error are low, with or without a clock. Every bench holds rst_n low for 1.6 us after power-up, so that vrf settles at the reset code; shorter holds were not simulated. After rst_n rises, a two-flop synchroniser starts calibration on the second rising clock edge, and cal_done rises on the 36th rising edge after the release (720 ns at 50 MHz). The clock may stop once cal_done is high.
+
+| step | cycles |
+|---|---|
+| reset synchroniser, step off | 2 |
+| offset null at code 16 (sign, then 4 trim bits) | 5 |
+| step on, settle, coarse code search | 2 + 5 |
+| step off, settle, second null at the coarse code | 2 + 5 |
+| step on, chop 0, settle, code search | 2 + 5 |
+| chop 1, settle, code search | 2 + 5 |
+| load the rounded mean of the two chop codes, raise cal_done | 1 |
+| total | 36 |
+
+Keep the LO and RF quiet from the release of rst_n until cal_done and a further 1.5 us, while vrf and the tail gates settle through the 30 kohm feed (five time constants). In every gain bench the RF and LO start 1.68 us after cal_done. For example, with rst_n released at 1.6 us the calibrated code is loaded at about 2.32 us, and the first tone may arrive at 3.82 us.
+
+cal_error is asserted when the final trim magnitude is 15 or either chop code ends at 0 or 31. A missing iref raises it in only part of the calibrations, so the integrating chip must not rely on cal_error to detect a missing reference.
+
+## Results
+
+The CI run (`bash .ci/run`, which runs `signoff run` on every configuration in signoff/) holds every row of the specification at the four corners. Its figures go in the table below. The benches simulate the drawn core extracted with capacitance only (Magic, parallel fingers merged), with lo_bias, the comparator and the logic as schematics or co-simulation and the spirals as lumped models.
+
+| figure | source | limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| lowest calibrated gain of the five RF points, dB (band) | extracted | at least -2 | | | | |
+| gain ripple over the five points, dB (band) | extracted | at most 3 | | | | |
+| calibrated gain at RF 5 GHz, dB (system) | extracted | -0.5 to 1.5 | | | | |
+| gain at the reset code, 5 GHz, dB (system, stretch) | extracted | -0.5 to 1.5 | | | | |
+| RF port S11 with the LO off, dB (s11) | extracted | at most -7 | | | | |
+| clock cycles from reset release to cal_done (trim) | extracted | at most 40 | | | | |
+| code error, LSB (trim) | extracted | at most 2 | | | | |
+| code error in 20 mismatch samples, LSB (trim) | extracted | at most 2 | | | | |
+| sense chain offset sigma, 30 samples, mV (offset) | extracted | at most 1 | | | | |
+| supply power, calibrated, LO on, mW (system) | extracted | at most 27 at tt | | | | |
+| model gain at 5 GHz minus the transistors', dB (model) | model | -0.5 to 0.5 | | | | |
+| IIP3, dBm (iip3, stretch) | extracted | at least 0 at tt | | | | |
+| SSB noise figure estimate, worst of the five RF points, dB (nf, stretch) | extracted | at most 12 | | | | |
+
+### Records outside CI
+
+These runs were made on this tree with `signoff sim` on one core, on the extracted core at the four corners, from a scratch configuration that adds benches/load100.sp and benches/nf_bracket.sp to signoff/lawmix.toml. `make datasheet-runs` writes that configuration and repeats the load and noise runs. S11 in operation and the LO leakage come from a copy of the band bench that also saves the RF source voltage (v(rf_s), behind 50 ohm) and the port voltage (v(rf_in)). `scripts/measure.py s11` and `scripts/measure.py leakage` read them over the band bench's own tone windows (run folders build/work/datasheet/runs/band_tt and band_corners). The copy's gains match those of the band bench.
+
+#### Gain into a 100 ohm load
+
+The IF port is a terminated source of about 50 ohm differential, so a resistive load costs gain. benches/load100.sp repeats the system bench (calibration from reset, 6 ns bursts at RF 5 GHz, LO 4.5 GHz) with a resistor rload across if_p and if_n beside the 150 fF per side, once at 100 ohm and once at 1 Gohm for the high-impedance stage alone. The gain into 100 ohm is the power delivered to that resistor over the available RF power. Run folders: build/work/datasheet/runs/load100_tt and load100_corners.
+
+| corner | code | calibrated gain, high impedance (dB) | calibrated gain into 100 ohm (dB) | cost (dB) | reset-code gain, high impedance (dB) | reset-code gain into 100 ohm (dB) | supply current, high impedance (mA) | supply power (mW) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 11 | +0.60 | -2.77 | 3.37 | +1.17 | -2.16 | 17.93 | 21.52 |
+| ss_cold | 11 | +0.71 | -2.94 | 3.66 | +1.16 | -2.48 | 14.48 | 15.63 |
+| ss_hot | 15 | +0.02 | -3.55 | 3.57 | -0.29 | -3.89 | 17.59 | 19.00 |
+| ff_cold | 10 | +1.16 | -2.00 | 3.16 | +2.07 | -1.01 | 19.85 | 26.20 |
+
+Into 100 ohm the calibrated gain at 5 GHz is -2.00 dB at ff_cold and between -2.77 and -3.55 dB at the other corners, so the specification's -2 dB holds only into the high-impedance stage. The supply current is that of the high-impedance run. The 100 ohm load changes it by less than 0.1 mA.
+
+#### RF port match in operation
+
+S11 is read at each RF point from the incident wave (half the source voltage) and the reflected wave (the port voltage less that half) at the RF frequency, with the LO on and the code calibrated. The s11 bench of CI reads the port with the LO off at codes 0 and 31.
+
+S11 in dB, calibrated, LO 7 dBm, RF -20 dBm:
+
+| corner | 3.1 GHz | 4.5 GHz | 6.0 GHz | 7.5 GHz | 8.7 GHz | worst |
+|---|---|---|---|---|---|---|
+| tt | -17.4 | -18.5 | -19.8 | -21.4 | -22.1 | -17.4 |
+| ss_cold | -15.4 | -16.2 | -18.0 | -20.7 | -23.1 | -15.4 |
+| ss_hot | -15.8 | -16.7 | -18.3 | -21.0 | -23.1 | -15.8 |
+| ff_cold | -19.0 | -20.4 | -20.9 | -21.2 | -21.1 | -19.0 |
+
+#### LO leakage at the IF port
+
+A single-balanced cell passes the LO to its drains, so the IF port carries the LO about 20 dB above the IF tone. The table gives the differential IF amplitude at the LO frequency as power into 100 ohm. The next stage must tolerate it or filter it.
+
+LO power at the IF port in dBm into 100 ohm differential, at the LO of each RF point (RF - 0.5 GHz):
+
+| corner | 3.1 GHz | 4.5 GHz | 6.0 GHz | 7.5 GHz | 8.7 GHz | highest |
+|---|---|---|---|---|---|---|
+| tt | +0.4 | +0.7 | +1.1 | +1.4 | +1.4 | +1.4 |
+| ss_cold | -0.6 | -0.3 | -0.1 | +0.1 | +0.1 | +0.1 |
+| ss_hot | +0.9 | +1.0 | +1.2 | +1.4 | +1.4 | +1.4 |
+| ff_cold | +0.5 | +1.0 | +1.6 | +2.0 | +1.9 | +2.0 |
+
+At tt the LO reaches the port at 466 to 525 mV peak differential, against an IF tone of 43 to 50 mV.
+
+#### Noise figure estimate
+
+The nf bench calibrates the code as the lines bench does (a dc sweep of the code in both chop states, then the last code whose replica error is positive), holds the switches at their on-state operating point and takes .noise of the RF path. Its figure is the worst of the five RF points. The bracket (benches/nf_bracket.sp) refers the IF noise with both switch gates at vlocm to the input through the on-state gain of the same run. Both are estimates. Run folders: build/work/datasheet/runs/nf_tt and nf_corners.
+
+SSB noise figure estimate in dB with the switches on, the bracket with both gates at vlocm in parentheses:
+
+| corner | code | 3.1 GHz | 4.5 GHz | 6.0 GHz | 7.5 GHz | 8.7 GHz | nf_ssb_db (worst) | bracket, worst |
+|---|---|---|---|---|---|---|---|---|
+| tt | 11 | 8.9 (9.6) | 8.6 (9.7) | 8.4 (9.8) | 8.5 (9.8) | 8.9 (9.9) | 8.91 | 9.92 |
+| ss_cold | 11 | 8.1 (8.5) | 7.9 (8.6) | 7.8 (8.7) | 7.9 (8.8) | 8.2 (8.9) | 8.17 | 8.92 |
+| ss_hot | 15 | 9.8 (10.9) | 9.6 (11.2) | 9.6 (11.3) | 9.8 (11.2) | 10.3 (11.5) | 10.32 | 11.54 |
+| ff_cold | 10 | 8.1 (8.6) | 7.7 (8.7) | 7.4 (8.6) | 7.4 (8.6) | 7.7 (8.7) | 8.07 | 8.71 |
+
+#### Offset histogram
+
+The 300-sample offset run (`make offset300`, tt, extracted core, fixed seeds) had not finished when this draft was written, so its histogram is not drawn yet. scripts/plot_offset.py draws it from the run folder once every sample has printed its figures.
+
+### Model figures
+
+Gain against LO power and gain compression come from the real-number model, which is not built yet. Their rows stay empty until the model bench runs.
+
+| figure | source | value |
+|---|---|---|
+| gain against LO power, 5 GHz RF | model | not run yet |
+| input-referred 1 dB compression point, 5 GHz RF | model | not run yet |
+
+## Plots
+
+| plot | generator | command |
+|---|---|---|
+| calibrated gain over RF at every corner, with the model's curve once it exists | scripts/plot_gain.py | `python3 scripts/plot_gain.py build/work/datasheet/runs/band_tt build/work/datasheet/runs/band_corners --bench band_operation --out doc/gain_corners.png` |
+| S11 over frequency, LO off and in operation | scripts/plot_s11.py | `python3 scripts/plot_s11.py --lo-off build/work/datasheet/runs/s11 --operating build/work/datasheet/runs/band_tt build/work/datasheet/runs/band_corners --bench band_operation --out doc/s11.png` |
+| NF estimate over RF with the bracket | scripts/plot_nf.py | `python3 scripts/plot_nf.py --estimate build/work/datasheet/runs/nf_tt build/work/datasheet/runs/nf_corners --bracket build/work/datasheet/runs/nf_tt build/work/datasheet/runs/nf_corners --out doc/nf.png` |
+| offset histogram, 300 samples | scripts/plot_offset.py | `python3 scripts/plot_offset.py build/work/offset300 --out doc/offset300.png` (not drawn yet) |
+| drawn core | scripts/plot_layout.py | `make plots` |
+
+plot_gain.py takes the model's gain with `--model FILE.csv`, a CSV with the columns rf_ghz and gain_db and optionally corner.
+
+![Calibrated gain over RF at every corner](gain_corners.png)
+
+![RF port S11](s11.png)
+
+![NF estimate](nf.png)
+
+![Drawn core](layout.png)
+
+
+## Limits of the figures
+
+The noise figures are estimates. ngspice has no periodic noise analysis, so the nf bench holds the switches at their on-state operating point and raises the static noise figure by pi^2/4, the factor by which a hard-switched pair passes the signal at 2/pi while passing white noise at full power. The noise of the IF terminations gets the same factor, which overstates it. The bracket holds both switch gates at vlocm for the whole LO cycle, which overstates the switch noise, so the true figure lies between the two curves.
+
+The gains are read over 4 ns (4.5, 5.0, 6.0 and 7.5 GHz) or 10 ns (3.1 and 8.7 GHz) windows that start 2 ns after each burst, so they are the response after about 20 IF cycles, not a settled tone. Shorter windows read 0.01 to 0.02 dB below 10 ns windows at 4.5 and 5 GHz (doc/results.md).
