@@ -474,3 +474,77 @@ Findings of the model and the logic's flow
      - medium
      - Limits of 3 codes and 4 trim LSB against spreads of at most 2 seen with iref present.
      - calibration_clean rows (corners, 20 samples, iref corners, crossings).
+
+Review of the plan after the model and the logic's flow
+-------------------------------------------------------
+
+A fresh review of doc/architecture.md against the specification, after the third step, found
+the following. The reviewer read only those two documents.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E9
+     - If the model took the terminations at their nominal value while gm follows R_s at the
+       corner, a 10% rppd corner alone would move the model 0.83 dB against the transistors.
+     - high
+     - The model bench reads every rppd it uses (terminations, R_s) by an .op of copies at the
+       corner, and the DC block likewise; doc/architecture.md now says so.
+     - model_agreement at the four corners in CI; the model's termination unit test.
+   * - E10
+     - The model's block runs take the code from a dc sweep while the transistor burst takes the
+       code that calibration loaded; a one-code difference moves gm by 3 to 6%.
+     - high
+     - The bench prints both codes (code and code_calibrated), which agreed at every corner in
+       the runs so far. The bench does not yet fail when they differ.
+     - model bench; listed in signoff/pending.
+   * - E11
+     - The calibration section quoted several sets of gm_ratio figures, and the 4.9% change of
+       R_s against the 4% of the pair was not explained.
+     - medium
+     - One set of figures, from CI, and the reason for 4.9% (every corner keeps its former code,
+       ss_cold's error at code 11 having been +0.17 mV) is given in doc/failures.md.
+     - gm_ratio at the four corners in CI.
+   * - E12
+     - The first trim is taken at code 16 and the final trim at the calibrated code; at a code
+       far from 16 a large offset scales by the gm ratio, and the two trims may differ by more
+       than 4 LSB in a working calibration.
+     - medium
+     - Not fixed: the rows hold cal_error low at codes 9 to 17 and at the crossing with code 28,
+       but not with a large offset at the lowest or highest code.
+     - calibration_clean rows; listed in signoff/pending.
+   * - E13
+     - Distances between codes and trims could be read in magnitude or wrap in 5 bits (chop codes
+       1 and 30).
+     - medium
+     - The logic compares codes as 6-bit signed values and trims as signed values with -0 equal
+       to +0, so 1 and 30 are 29 apart; doc/architecture.md states the rule.
+     - logic_bench (chop codes 4 apart, random comparator); boundary cases at exactly 3 and 4
+       are not all in the bench.
+   * - E14
+     - The replica units are 6.24 um (three 2.08 um fingers) against the tail's 2 um fingers,
+       so the ratio also rests on the narrow-width behaviour of two finger widths.
+     - medium
+     - Kept: gm_ratio on the extracted core reads 0.98 to 1.02 over the corners. Thirteen 2 um
+       fingers a side, or the 4% put into R_s with the row restated, were not tried.
+     - gm_ratio at the four corners; listed in signoff/pending.
+   * - E15
+     - The S11 row is read by .ac with the LO off at codes 0 and 31, while the padding was
+       trimmed on in-operation readings; between the five tones the port in operation is unread.
+     - medium
+     - The band bench now prints S11 in operation at the five tones (at most -15.4 dB over the
+       corners in the datasheet records); more points between the tones are not run.
+     - s11 bench (the row) and band bench (printed); listed in signoff/pending.
+   * - E16
+     - The NF estimate's conversion from the static .noise run to an SSB figure is not stated in
+       the architecture.
+     - low
+     - doc/architecture.md now states it (the static figure raised by pi^2/4, the image band's
+       source noise not counted apart); the datasheet labels it an estimate beside its bracket.
+     - noise_figure (stretch); doc/datasheet.md.

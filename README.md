@@ -2,6 +2,8 @@
 
 lawmix is a two-cell distributed downconversion mixer for RF 3.1 to 8.7 GHz on IHP SG13G2, delivered as hard IP for the receive path of a multiband ultra-wideband radio. The LO sits 0.5 GHz below the RF and the IF is 0.5 GHz. At start-up the IP trims its own tail bias, so that the tail transconductance becomes a fixed ratio of rppd conductances and the conversion gain follows the line terminations rather than the process.
 
+A chip team integrating lawmix should start with the datasheet, doc/datasheet.md. The design itself (lines, cell, bias, calibration, verification, the drawn core and the gain model) is described in doc/architecture.md.
+
 ## How it works
 
 Each cell is an sg13_lv_nmos tail under an NMOS switch pair. The tail gates tap a 50 ohm single-ended RF line, the switch gates tap a 100 ohm differential LO line, and the switch drains tap a 100 ohm differential IF line. All three lines are LC ladders of half, full and half sections (1.06 nH, 424 fF per tap and side), so their section delays are equal and the IF currents of the two cells add in phase at the IF output (beta_IF = beta_RF - beta_LO, as in Design and Analysis of an Ultrawide-Band Distributed CMOS Mixer, Section II). The spirals are lumped models with a Q of 8 outside the drawn core, the terminations are rppd, and cap_cmim padding tops every tap up to 424 fF.
@@ -83,7 +85,7 @@ lawmix.toml ended SIGNOFF OPEN with 23 of its 28 rows met and the five open rows
 
 ## Using it
 
-The project needs ngspice 45, xschem, KLayout with its Python module, Magic and Netgen (for the extraction and LVS that `signoff` runs), Icarus Verilog, Python 3 with numpy and pytest, the IHP SG13G2 kit under $PDK_ROOT, and the sign-off tool `signoff`. Only the last line SIGNOFF PASS of `signoff run` means signed off; SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending.
+The project needs ngspice 45, xschem, KLayout with its Python module, Magic and Netgen (for the extraction and LVS that `signoff` runs), Icarus Verilog, OpenROAD and Yosys with the OpenROAD flow scripts in $FLOW_HOME (for the logic's flow), Python 3 with numpy and pytest, the IHP SG13G2 kit under $PDK_ROOT, and the sign-off tool `signoff`. Only the last line SIGNOFF PASS of `signoff run` means signed off; SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending.
 
 Two commands do all the set-up on a fresh machine:
 
@@ -92,7 +94,7 @@ Two commands do all the set-up on a fresh machine:
 | `make system` | netlists the schematics, draws and extracts the core, builds the logic for co-simulation, and runs the whole circuit from reset at the typical corner, printing the gain at the reset code and after calibration |
 | `make test` | the project's own unit tests (measurement scripts, the logic's testbench), then `signoff run` on each configuration in signoff/ |
 
-`make layout` draws the core into build/gds/lawmix_core.gds, and `make extract` writes Magic's capacitance extraction of it with the parallel fingers merged (build/extracted/lawmix_core_merged.spice), which every bench simulates. `make layout-rc` runs an RC extraction and prints the resistance budgets of the core (wiring from each RF tap to its gate fingers, IR drop to the tail and replica sources); it is not part of CI. `make blocks` runs the block-level design benches (replica sweep and offset, comparator, co-simulation smoke test) at the typical corner.
+`make layout` draws the core into build/gds/lawmix_core.gds, and `make extract` writes Magic's capacitance extraction of it with the parallel fingers merged (build/extracted/lawmix_core_merged.spice), which every bench simulates. `make layout-rc` runs an RC extraction and prints the resistance budgets of the core (wiring from each RF tap to its gate fingers, IR drop to the tail and replica sources); it is not part of CI. `make blocks` runs the block-level design benches (replica sweep and offset, comparator, co-simulation smoke test) at the typical corner. Three targets make the datasheet's records outside CI: `make offset300` (300 mismatch samples of the offset bench, about 10 CPU-hours, JOBS cores at a time), `make model-records` (the gain model on fine grids, against LO power and against RF power, as CSV files under build/model_records) and `make datasheet-runs` (the gain into a 100 ohm load and the NF bracket, then the plots).
 
 ## Files
 
@@ -103,8 +105,10 @@ Two commands do all the set-up on a fresh machine:
 | layout/lawmix_core.py | the drawn core (KLayout script); layout/extract.toml and layout/extract_rc.toml are the extraction set-ups of `make extract` and `make layout-rc` |
 | top/ | hand-written top level: lawmix_analog.spice (core, spirals, LO bias, comparator), lawmix_cal.spice (logic in d_cosim), lawmix.spice |
 | rtl/lawmix_cal.sv | calibration logic |
+| flow/ | the logic through the stock OpenROAD flow (flow/run.sh, the `flow` bench) |
+| model/lawmix_model.sv | real-number gain model (the `model` bench, scripts/model.py; unit tests in tests/model) |
 | benches/ | ngspice decks |
 | scripts/ | measurement scripts (tone amplitude, gain, IIP3, line taps, headroom, resistance budgets; the calibration benches), the finger merge of the extraction, plot generators |
 | signoff/ | sign-off configuration, locked limits and open items |
 | tests/ | unit tests of the scripts, the logic's testbench, the planted faults (tests/faults) and the project's test inputs (tests/cases) |
-| doc/ | design review table, design failures, results of runs outside CI |
+| doc/ | datasheet, architecture, design review table, design failures, results of runs outside CI, plots |

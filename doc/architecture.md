@@ -60,7 +60,7 @@ lawmix_cal (rtl/lawmix_cal.sv) runs this sequence, one decision per clock:
 | load the rounded mean, raise cal_done | 1 |
 | total | 36 (limit 40) |
 
-The second null is there because the trim is a fixed current while the pair's offset current scales with gm, so a null taken at code 16 over- or under-corrects at the calibrated code. cal_error is raised with cal_done when the final trim magnitude is 15 or either chop code ends at 0 or 31, and also when the searches disagree beyond what a working chain gives: chop codes more than 3 apart, the coarse code more than 3 from the chop 0 code, the first and final trims more than 4 LSB apart, or a settle cycle (or the second synchroniser cycle, for the first null) whose decision, a repeat of the next search's first one, contradicts a result that ended at least 3 codes or trim LSB from the search's start. With iref present these spreads stayed within 2 in the trim bench at the four corners, the two iref corners and 20 mismatch samples, and the calibration_clean rows hold cal_error low there. A held reset sets the outputs by level (code 16, trim 0, step and chop off, cal_done low), so they hold even when no clock edge has come. A two-flop synchroniser releases the state machine two rising edges after rst_n rises, and those two cycles serve as the settling time before the first null. After cal_done step_on and chop return to 0 and the result holds until the next reset, so the clock may stop.
+The second null is there because the trim is a fixed current while the pair's offset current scales with gm, so a null taken at code 16 over- or under-corrects at the calibrated code. cal_error is raised with cal_done when the final trim magnitude is 15 or either chop code ends at 0 or 31, and also when the searches disagree beyond what a working chain gives: chop codes more than 3 apart, the coarse code more than 3 from the chop 0 code, the first and final trims more than 4 LSB apart, or a settle cycle (or the second synchroniser cycle, for the first null) whose decision, a repeat of the next search's first one, contradicts a result that ended at least 3 codes or trim LSB from the search's start. Codes are compared as unsigned values (chop codes 1 and 30 are 29 apart) and trims as signed values with -0 equal to +0; a code search starts at 16 and a null at trim 0. With iref present these spreads stayed within 2 in the trim bench at the four corners, the two iref corners and 20 mismatch samples, and the calibration_clean rows hold cal_error low there. A held reset sets the outputs by level (code 16, trim 0, step and chop off, cal_done low), so they hold even when no clock edge has come. A two-flop synchroniser releases the state machine two rising edges after rst_n rises, and those two cycles serve as the settling time before the first null. After cal_done step_on and chop return to 0 and the result holds until the next reset, so the clock may stop.
 
 The LO and RF stay quiet from reset release until cal_done and a further 1.5 us (five time constants of vrf).
 
@@ -91,7 +91,7 @@ signoff/lawmix.toml (kind models) holds every row of the specification and the p
 | offset | calibration; an .op of the replica error against iref (3% either way) at the calibrated code and trim; then in each chop state an iref ramp of 16 cycles that moves the replica error from +4 to -4 mV at the drains about its .op zero | offset_mv, raw_offset_mv |
 | lines | .op sweep to the calibrated code, then a 24 ns transient in operation with a 0 V probe at every tap | cutoff_ghz, delay_spread_pct |
 | s11 | .ac of the RF port at codes 0 and 31 | s11_max_db |
-| nf | calibrated code by a dc sweep, then .noise of the RF path with the switches static at RF 3.1, 4.5, 6.0, 7.5 and 8.7 GHz (an estimate) | nf_ssb_db (worst of the five) |
+| nf | calibrated code by a dc sweep, then .noise of the RF path with the switches static at RF 3.1, 4.5, 6.0, 7.5 and 8.7 GHz; the static noise figure is raised by pi^2/4, the factor by which a hard-switched pair passes white noise against the signal, and the image band's source noise is not counted apart (an estimate) | nf_ssb_db (worst of the five) |
 | iip3 | calibration, then tones at 5.00 and 5.05 GHz, LO 4.5 GHz, 20 ns window | iip3_dbm |
 | logic | self-checking RTL testbench in Icarus | failures, unknown_outputs |
 | model | calibrated code by a dc sweep; an 8 ns transient in operation for the tail gm and C_p with the LO on, the tap admittances and the terminations; the model in Icarus; then calibration and a 6 ns burst at 5 GHz on the whole circuit | error_db, gm_ratio, gain_min_db (model, 3.1 to 8.7 GHz by 0.1 GHz) |
@@ -104,7 +104,7 @@ Tone windows start 2 ns after their burst and hold whole cycles of the 0.5 GHz I
 
 model/lawmix_model.sv codes equation (10) of Design and Analysis of an Ultrawide-Band Distributed CMOS Mixer, Section II, for n = 2: the single-cell factor gm p11 / 2 with p11 = 2/pi, the gate pole (r_g of 1.59 ohm from the recorded RC run, under 0.01 dB), the tail-node pole C_p / g_m,LO, the common line loss exp(-n (alpha_IF + alpha_RF) / 2), the ladder factor and the array factor as 2 cosh(gamma / 2). The paper's ladder factor 1 / (1 - (omega / omega_c)^2) is the rise of the tap voltage and of the IF transimpedance on a ladder with image-matched ends. Our ladders end in fixed rppd terminations on half sections, where that closed form put the model 1.06 dB above the transistors at tt and 1.87 dB at ff_cold, so the model computes the factor from an ABCD chain of the actual sections, taps and ends; with image-matched ends the chain gives the paper's value, and with matched resistive ends at low frequency it gives 1 (both are unit tests). The gain is referred to the terminations at the corner and reported as the project defines it (IF voltage into the nominal 100 ohm over the available RF power). Lossless lines at 60 mS give +2.61 dB.
 
-The model bench (scripts/model.py) reads every parameter from block runs at its corner: the calibrated code by a dc sweep, the tail gm, g_m,LO and C_p of each cell with the LO on from a transient in operation, alpha and beta of each line section from the tap admittances read as the lines bench reads them, and the terminations, DC block, R_s and end wiring from the netlist. It then runs its own calibration and 5 GHz burst on the whole circuit and prints the difference. `make model-records` writes the model's gain on a fine grid of RF and LO frequency, against LO power (p11 from equation (6) with V_x read in the block run) and against RF power (a cubic tail fitted to the transistors' IIP3), all labelled as model figures.
+The model bench (scripts/model.py) reads every parameter from block runs at its corner: the calibrated code by a dc sweep, the tail gm, g_m,LO and C_p of each cell with the LO on from a transient in operation, alpha and beta of each line section from the tap admittances read as the lines bench reads them, and the terminations, DC block, R_s and end wiring from the netlist, each rppd and cmim at its corner value by an .op of a copy. It prints the code of its dc sweep beside the code that its calibration loaded. It then runs its own calibration and 5 GHz burst on the whole circuit and prints the difference. `make model-records` writes the model's gain on a fine grid of RF and LO frequency, against LO power (p11 from equation (6) with V_x read in the block run) and against RF power (a cubic tail fitted to the transistors' IIP3), all labelled as model figures.
 
 ## Drawn core
 

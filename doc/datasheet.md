@@ -20,7 +20,7 @@ Every figure below names the run that made it and says whether it comes from the
                                      next stage (high impedance)
 
  iref --> bias_dac (7 + code units) --> mirror diode --> vbias
- vbias --> replica (tail/8 pair, 100 mV step) --> StrongARM --> lawmix_cal --> code, trim
+ vbias --> replica (tail/8 + 4% pair, 100 mV step) --> StrongARM --> lawmix_cal --> code, trim
  clk, rst_n --> lawmix_cal --> cal_done, cal_error
 ```
 
@@ -39,7 +39,7 @@ Each line section is 1.06 nH per side with 424 fF per tap and side, so the three
 | clk | digital | in | 50 MHz, CMOS levels (0 and vdd) |
 | rst_n | digital | in | active low, CMOS levels, release may be asynchronous |
 | cal_done | digital | out | high once the calibrated code is loaded |
-| cal_error | digital | out | high with cal_done when the trim or a chop code ended at a rail |
+| cal_error | digital | out | high with cal_done when a result ended at a rail or the searches disagreed |
 
 The IF port must drive a high-impedance input of at most 150 fF per side with no DC load. Every gain in this datasheet is taken into that load, except where the 100 ohm load is named.
 
@@ -80,7 +80,7 @@ While rst_n is low the code is held at 16, the trim at 0, and cal_done and cal_e
 
 Keep the LO and RF quiet from the release of rst_n until cal_done and a further 1.5 us, while vrf and the tail gates settle through the 30 kohm feed (five time constants). In every gain bench the RF and LO start 1.68 us after cal_done. For example, with rst_n released at 1.6 us the calibrated code is loaded at about 2.32 us, and the first tone may arrive at 3.82 us.
 
-cal_error is asserted when the final trim magnitude is 15 or either chop code ends at 0 or 31. A missing iref raises it in only part of the calibrations, so the integrating chip must not rely on cal_error to detect a missing reference.
+cal_error is asserted with cal_done when the final trim magnitude is 15, when either chop code ends at 0 or 31, or when the searches disagree more than a working sense chain lets them (chop codes more than 3 apart, the coarse code more than 3 from the chop 0 code, the two trims more than 4 LSB apart, or a repeated first decision that contradicts a clear result). With iref present it stays low at every corner, at both ends of the iref tolerance and in every mismatch sample of CI. With iref missing every decision is noise, and the logic testbench raises cal_error in all of its 400 random-comparator calibrations; over 20 other seeds 3 of 8000 passed, so cal_error catches a missing reference almost always but not with certainty. A whole-circuit run with iref at 0 A ended with chop codes 29 and 0 and cal_error high.
 
 ## Results
 
@@ -102,9 +102,9 @@ The CI run (`bash .ci/run`, which runs `signoff run` on every configuration in s
 | IIP3, dBm (iip3, stretch) | extracted | at least 0 at tt | | | | |
 | SSB noise figure estimate, worst of the five RF points, dB (nf, stretch) | extracted | at most 12 | | | | |
 
-### Records outside CI
+### Records
 
-These runs were made on this tree with `signoff sim` on one core, on the extracted core at the four corners, from a scratch configuration that adds benches/load100.sp and benches/nf_bracket.sp to signoff/lawmix.toml. `make datasheet-runs` writes that configuration and repeats the load and noise runs. S11 in operation and the LO leakage come from a copy of the band bench that also saves the RF source voltage (v(rf_s), behind 50 ohm) and the port voltage (v(rf_in)). `scripts/measure.py s11` and `scripts/measure.py leakage` read them over the band bench's own tone windows (run folders build/work/datasheet/runs/band_tt and band_corners). The copy's gains match those of the band bench.
+S11 in operation, the LO level at the IF port and the NF estimate at the five RF points come from the band and nf benches of the same CI run. The gain into 100 ohm and the NF bracket are records outside CI, made with `signoff sim` on one core on the extracted core at the four corners (`make datasheet-runs` repeats them; run folders under build/work/datasheet/runs). They ran on the design before the replica pair was widened by 4% (commit a3810e5), which left every corner's calibrated code and 5 GHz gain where they were (doc/failures.md).
 
 #### Gain into a 100 ohm load
 
@@ -121,7 +121,7 @@ Into 100 ohm the calibrated gain at 5 GHz is -2.00 dB at ff_cold and between -2.
 
 #### RF port match in operation
 
-S11 is read at each RF point from the incident wave (half the source voltage) and the reflected wave (the port voltage less that half) at the RF frequency, with the LO on and the code calibrated. The s11 bench of CI reads the port with the LO off at codes 0 and 31.
+The band bench reads S11 at each RF point from the incident wave (half the source voltage) and the reflected wave (the port voltage less that half) at the RF frequency, with the LO on and the code calibrated. The specification's row is held by the s11 bench, which reads the port by .ac with the LO off at codes 0 and 31.
 
 S11 in dB, calibrated, LO 7 dBm, RF -20 dBm:
 
@@ -149,7 +149,7 @@ At tt the LO reaches the port at 466 to 525 mV peak differential, against an IF 
 
 #### Noise figure estimate
 
-The nf bench calibrates the code as the lines bench does (a dc sweep of the code in both chop states, then the last code whose replica error is positive), holds the switches at their on-state operating point and takes .noise of the RF path. Its figure is the worst of the five RF points. The bracket (benches/nf_bracket.sp) refers the IF noise with both switch gates at vlocm to the input through the on-state gain of the same run. Both are estimates. Run folders: build/work/datasheet/runs/nf_tt and nf_corners.
+The nf bench calibrates the code as the lines bench does (a dc sweep of the code in both chop states, then the last code whose replica error is positive), holds the switches at their on-state operating point and takes .noise of the RF path. Its figure is the worst of the five RF points. The bracket (benches/nf_bracket.sp, outside CI) refers the IF noise with both switch gates at vlocm to the input through the on-state gain of the same run. Both are estimates.
 
 SSB noise figure estimate in dB with the switches on, the bracket with both gates at vlocm in parentheses:
 
