@@ -81,7 +81,9 @@ The plot is drawn by scripts/plot_band.py (`make plots`) from the band runs of t
 
 The run took 26.5 minutes on 8 cores, and the bench times it printed add up to 151 CPU-minutes (offset 52, band 29, trim 21, drift 13, lines 12, system 11 and the crossings' system 5), inside the project's aims of 30 minutes and 180 CPU-minutes. Gains at 4.5, 5.0, 6.0 and 7.5 GHz are read over 4 ns windows since that run, which read 0.01 to 0.02 dB below the 10 ns windows of the runs before (doc/results.md).
 
-lawmix.toml ended SIGNOFF OPEN with 23 of its 28 rows met and the five open rows those of parts not built yet (the real-number model with its gm_ratio, the OpenROAD flow of the logic). lawmix_core.toml ended SIGNOFF PASS. crossings.toml ended SIGNOFF OPEN, because the headroom at slow devices, 105 C, 1.08 V and low rppd is out of reach for this cell (three recorded attempts in doc/attempts). The stretch row of the reset-code gain misses at ff_cold (+2.07 dB against +1.5 dB), which is the spread that calibration removes. Runs outside CI (crossings, the step check of the tone windows, the line taps in operation, the resistance budgets) are in doc/results.md, and the design failures met on the way in doc/failures.md.
+In that run lawmix.toml ended SIGNOFF OPEN with 23 of its 28 rows met, the five open rows those of parts not built then (the real-number model with its gm_ratio, the OpenROAD flow of the logic); lawmix_core.toml ended SIGNOFF PASS and crossings.toml SIGNOFF OPEN on the out-of-reach headroom.
+
+The CI run on a clean clone of a3810e5 (2026-12-22, extracted core) followed the model, the flow, the logic's agreement checks and the replica resize. lawmix.toml and lawmix_core.toml both ended SIGNOFF PASS, and crossings.toml SIGNOFF OPEN on the same headroom case (-7.3 mV). Every corner calibrated to the code it had (11, 11, 15, 10) and the figures of the table above moved by at most 0.01 dB, except these: the model's 5 GHz gain minus the transistors' +0.20, +0.13, +0.30 and +0.20 dB (tt, ss_cold, ss_hot, ff_cold; row within 0.5 dB); gm_ratio 0.989, 0.993, 0.981 and 1.017; the model's lowest gain over the band -0.64, -0.77, -1.47 and +0.25 dB; the NF estimate at the calibrated code, worst of five RF points, 8.9, 8.2, 10.3 and 8.1 dB; S11 in operation at most -17.4, -15.4, -15.8 and -19.0 dB; offset sigma 0.60 mV after the null and 3.76 mV before (30 samples, the wider replica pair); flow 0 violations, setup slack 2.78 ns, hold slack 0.13 ns; all five planted faults caught. That run shared the machine with a 300-sample offset run, so its 62 minutes and 378 CPU-minutes of bench time are not a measure of the budget.
 
 ## Using it
 
