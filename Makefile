@@ -61,7 +61,7 @@ layout-rc: setup $(BUILD)/gds/lawmix_core.gds
 	$(PYTHON) scripts/rc_budgets.py $(EXTRACTED)_rc.spice $(RC_CURRENTS)
 
 setup:
-	$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
+	$(PYTHON) -c 'import numpy, pytest, matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest matplotlib
 
 # main job: the whole circuit from reset at the typical corner
 system: setup netlist layout extract rtl

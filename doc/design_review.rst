@@ -501,9 +501,10 @@ the following. The reviewer read only those two documents.
      - The model's block runs take the code from a dc sweep while the transistor burst takes the
        code that calibration loaded; a one-code difference moves gm by 3 to 6%.
      - high
-     - The bench prints both codes (code and code_calibrated), which agreed at every corner in
-       the runs so far. The bench does not yet fail when they differ.
-     - model bench; listed in signoff/pending.
+     - Fixed: the bench calibrates the whole circuit first and takes the block runs at the code
+       that calibration loaded. The dc-sweep code is printed beside it (code_sweep), and the two
+       agreed at tt in `signoff sim signoff/lawmix.toml model --corner tt` on the design of 962d550.
+     - model_agreement and gm_ratio at the four corners.
    * - E11
      - The calibration section quoted several sets of gm_ratio figures, and the 4.9% change of
        R_s against the 4% of the pair was not explained.
@@ -516,9 +517,11 @@ the following. The reviewer read only those two documents.
        far from 16 a large offset scales by the gm ratio, and the two trims may differ by more
        than 4 LSB in a working calibration.
      - medium
-     - Not fixed: the rows hold cal_error low at codes 9 to 17 and at the crossing with code 28,
-       but not with a large offset at the lowest or highest code.
-     - calibration_clean rows; listed in signoff/pending.
+     - Covered over the codes that the corners and crossings reach: the logic testbench now
+       calibrates with pair offsets of 14 LSB at code 9 and 11 LSB at code 28 without cal_error.
+       In the testbench's sense chain a working calibration near code 4 with a 14 LSB pair offset
+       would be flagged (trims 14 and 9.7 LSB), and no corner or crossing calibrates below 9.
+     - logic_bench (tests/rtl/lawmix_cal_tb.sv); calibration_clean rows.
    * - E13
      - Distances between codes and trims could be read in magnitude or wrap in 5 bits (chop codes
        1 and 30).
@@ -538,9 +541,10 @@ the following. The reviewer read only those two documents.
      - The S11 row is read by .ac with the LO off at codes 0 and 31, while the padding was
        trimmed on in-operation readings; between the five tones the port in operation is unread.
      - medium
-     - The band bench now prints S11 in operation at the five tones (at most -15.4 dB over the
-       corners in the datasheet records); more points between the tones are not run.
-     - s11 bench (the row) and band bench (printed); listed in signoff/pending.
+     - The band bench prints S11 in operation at the five tones, and the project row
+       s11_operating holds their worst at -7 dB or less at every corner. Points between the tones
+       are not run in operation.
+     - s11 bench (the specification's row) and band bench (s11_operating); listed in signoff/pending.
    * - E16
      - The NF estimate's conversion from the static .noise run to an SSB figure is not stated in
        the architecture.

@@ -462,8 +462,8 @@ def supply_volts():
         raise BenchError("SIGNOFF_VDD is not set to a number") from None
 
 
-def block_runs(folder, header, text):
-    """Calibrated code and R_s by a dc sweep, then the cells and lines in operation at that code."""
+def block_runs(folder, header, text, code):
+    """R_s and the line ends by a dc sweep, then the cells and lines in operation at the calibrated code."""
     supply = supply_volts()
     model, fingers, width = schematic_tail()
     found = tail_fingers(text, model, folder)
@@ -477,7 +477,7 @@ def block_runs(folder, header, text):
     deck = sweep_deck(supply, step_resistors(text, folder), end_devices(text, folder))
     read = figures(run_deck(folder, "sweep", header, text + "\n" + deck))
     check_sweep_codes(read)
-    code = held_code(replica_error({index: need(read, f"d_{index}_0", f"d_{index}_1") for index in range(32)}))
+    sweep_code = held_code(replica_error({index: need(read, f"d_{index}_0", f"d_{index}_1") for index in range(32)}))
     r_s = need(read, "r_s_ohm")[0]
     if not r_s > 0:
         raise BenchError(f"R_s reads {r_s:g} ohm")
@@ -493,23 +493,23 @@ def block_runs(folder, header, text):
     cells = cell_parameters(time, waves, found, model, nodes)
     ends = dict(zip((*TERMINATIONS, "c_block_rf"), need(read, *TERMINATIONS, "c_block_rf")))
     ends.update(end_capacitances(text, folder))
-    return {"code": code, "r_s": r_s, "cells": cells, "lines": lines, "lo_peak": lo_amplitude(time, waves), "ends": ends}
+    return {"code": code, "sweep_code": sweep_code, "r_s": r_s, "cells": cells, "lines": lines, "lo_peak": lo_amplitude(time, waves), "ends": ends}
 
 
 def command_bench(folder, header, netlist):
     text = circuit_text(netlist, folder)
-    blocks = block_runs(folder, header, text)
+    measured = transistor_gain(folder, header, text)
+    blocks = block_runs(folder, header, text, measured["code"])
     params = model_parameters(blocks["cells"], blocks["lines"], blocks["lo_peak"], blocks["ends"])
     result = run_model(folder, params, bench_points())
-    measured = transistor_gain(folder, header, text)
 
     gm_target = REPLICA_SCALE * STEER_RATIO / blocks["r_s"]
     band = {ghz: result[f"band_{label(ghz)}"] for ghz in BAND_GHZ}
     lowest = min(band, key=band.get)
     alpha, beta = result["model_5g0_alpha"], result["model_5g0_beta"]
 
-    print(f"code = {blocks['code']}")
-    print(f"code_calibrated = {measured['code']}")
+    print(f"code = {measured['code']}")
+    print(f"code_sweep = {blocks['sweep_code']}")
     print(f"trim = {measured['trim']}")
     print(f"cal_error = {measured['cal_error']}")
     print(f"cycles = {measured['cycles']:.4g}")

@@ -230,6 +230,13 @@ module lawmix_cal_tb;
         check_case(12.0, 0.0, 0.0, -3.0, 1'b0);
         check_case(20.3, 4.0, -1.0, 2.9, 1'b0);
 
+        // large pair offsets at the ends of the codes that the corners and crossings reach
+        // (9 and 28), where the final trim is scaled by gm against the first one at code 16
+        check_case(9.2, 14.0, 0.0, 0.0, 1'b0);
+        check_case(9.2, -14.0, 0.0, 0.0, 1'b0);
+        check_case(27.8, 11.0, 0.0, 0.0, 1'b0);
+        check_case(27.8, -11.0, 0.0, 0.0, 1'b0);
+
         // chop codes 4 apart, more than a nulled chain leaves
         check_case(12.5, 0.0, 0.0, -3.0, 1'b1);
         check_case(12.5, 0.0, 0.0, 4.0, 1'b1);

@@ -94,7 +94,7 @@ signoff/lawmix.toml (kind models) holds every row of the specification and the p
 | nf | calibrated code by a dc sweep, then .noise of the RF path with the switches static at RF 3.1, 4.5, 6.0, 7.5 and 8.7 GHz; the static noise figure is raised by pi^2/4, the factor by which a hard-switched pair passes white noise against the signal, and the image band's source noise is not counted apart (an estimate) | nf_ssb_db (worst of the five) |
 | iip3 | calibration, then tones at 5.00 and 5.05 GHz, LO 4.5 GHz, 20 ns window | iip3_dbm |
 | logic | self-checking RTL testbench in Icarus | failures, unknown_outputs |
-| model | calibrated code by a dc sweep; an 8 ns transient in operation for the tail gm and C_p with the LO on, the tap admittances and the terminations; the model in Icarus; then calibration and a 6 ns burst at 5 GHz on the whole circuit | error_db, gm_ratio, gain_min_db (model, 3.1 to 8.7 GHz by 0.1 GHz) |
+| model | calibration and a 6 ns burst at 5 GHz on the whole circuit; at the code it loaded, an 8 ns transient in operation for the tail gm and C_p with the LO on, the tap admittances and the terminations; the model in Icarus | error_db, gm_ratio, gain_min_db (model, 3.1 to 8.7 GHz by 0.1 GHz) |
 | flow | lawmix_cal through the stock ORFS flow on ihp-sg13g2 with both library corners and a 5% derate, KLayout DRC of the final GDS | violations, setup_slack_ns, hold_slack_ns |
 | reset_hold | logic in d_cosim with reset held and no clock | reset_code, reset_done |
 
@@ -104,7 +104,7 @@ Tone windows start 2 ns after their burst and hold whole cycles of the 0.5 GHz I
 
 model/lawmix_model.sv codes equation (10) of Design and Analysis of an Ultrawide-Band Distributed CMOS Mixer, Section II, for n = 2: the single-cell factor gm p11 / 2 with p11 = 2/pi, the gate pole (r_g of 1.59 ohm from the recorded RC run, under 0.01 dB), the tail-node pole C_p / g_m,LO, the common line loss exp(-n (alpha_IF + alpha_RF) / 2), the ladder factor and the array factor as 2 cosh(gamma / 2). The paper's ladder factor 1 / (1 - (omega / omega_c)^2) is the rise of the tap voltage and of the IF transimpedance on a ladder with image-matched ends. Our ladders end in fixed rppd terminations on half sections, where that closed form put the model 1.06 dB above the transistors at tt and 1.87 dB at ff_cold, so the model computes the factor from an ABCD chain of the actual sections, taps and ends; with image-matched ends the chain gives the paper's value, and with matched resistive ends at low frequency it gives 1 (both are unit tests). The gain is referred to the terminations at the corner and reported as the project defines it (IF voltage into the nominal 100 ohm over the available RF power). Lossless lines at 60 mS give +2.61 dB.
 
-The model bench (scripts/model.py) reads every parameter from block runs at its corner: the calibrated code by a dc sweep, the tail gm, g_m,LO and C_p of each cell with the LO on from a transient in operation, alpha and beta of each line section from the tap admittances read as the lines bench reads them, and the terminations, DC block, R_s and end wiring from the netlist, each rppd and cmim at its corner value by an .op of a copy. It prints the code of its dc sweep beside the code that its calibration loaded. It then runs its own calibration and 5 GHz burst on the whole circuit and prints the difference. `make model-records` writes the model's gain on a fine grid of RF and LO frequency, against LO power (p11 from equation (6) with V_x read in the block run) and against RF power (a cubic tail fitted to the transistors' IIP3), all labelled as model figures.
+The model bench (scripts/model.py) first calibrates the whole circuit and takes a 5 GHz burst, then reads every parameter from block runs at its corner at the code that calibration loaded: the tail gm, g_m,LO and C_p of each cell with the LO on from a transient in operation, alpha and beta of each line section from the tap admittances read as the lines bench reads them, and the terminations, DC block, R_s and end wiring from the netlist, each rppd and cmim at its corner value by an .op of a copy. A dc sweep of the code reads R_s and the line ends, and its code is printed beside the calibrated one (code_sweep). The bench prints the model's 5 GHz gain less the burst's. `make model-records` writes the model's gain on a fine grid of RF and LO frequency, against LO power (p11 from equation (6) with V_x read in the block run) and against RF power (a cubic tail fitted to the transistors' IIP3), all labelled as model figures.
 
 ## Drawn core
 

@@ -166,12 +166,26 @@ The 300-sample offset run (`make offset300`, tt, extracted core, fixed seeds) ha
 
 ### Model figures
 
-Gain against LO power and gain compression come from the real-number model, which is not built yet. Their rows stay empty until the model bench runs.
+Gain against LO power and compression are model figures. `make model-records` runs the model bench at tt, which reads the model's parameters from block runs on the extracted core, and then runs the model on fine grids (CSV files under build/model_records). The figures below come from that target on the design of 962d550 (run folder build/work/model_records). In these records p11 follows the LO level through equation (6) of Design and Analysis of an Ultrawide-Band Distributed CMOS Mixer, Section II, with the LO peak at the cells read in the block run (0.99 V at 7 dBm). At 7 dBm that p11 lies below the hard-switching 2/pi of the model bench, so the records read 0.27 dB below the bench's own model gain at 5 GHz (+0.80 dB, against +0.60 dB from the transistors).
 
-| figure | source | value |
-|---|---|---|
-| gain against LO power, 5 GHz RF | model | not run yet |
-| input-referred 1 dB compression point, 5 GHz RF | model | not run yet |
+Model gain in dB at tt, LO 0.5 GHz below the RF, RF -20 dBm:
+
+| LO power | RF 3.1 GHz | RF 5.0 GHz | RF 8.7 GHz |
+|---|---|---|---|
+| -5 dBm | -6.44 | -6.95 | -8.40 |
+| 0 dBm | -0.40 | -0.92 | -2.36 |
+| 4 dBm | +0.78 | +0.26 | -1.18 |
+| 7 dBm (nominal) | +1.04 | +0.53 | -0.92 |
+| 10 dBm | +1.16 | +0.64 | -0.80 |
+| 13 dBm | +1.22 | +0.70 | -0.74 |
+
+Below about 4 dBm the switches no longer steer the whole tail current, and the gain falls quickly. Over the RF band and an IF from 0.1 to 1.0 GHz the model's gain at 7 dBm stays between -0.92 and +1.05 dB, and at any one RF the gain changes by at most 0.013 dB as the IF moves over that range.
+
+The model's compression is a cubic term fitted to the transistors' IIP3 at tt (+3.1 dBm, iip3 bench), because the switches, lines and IF swing are not modelled apart. At RF 5 GHz and LO 7 dBm its small-signal gain is +0.56 dB, and the input-referred 1 dB compression point is -6.5 dBm.
+
+| RF power | -30 dBm | -20 dBm | -14 dBm | -10 dBm | -8 dBm | -6 dBm | -4 dBm |
+|---|---|---|---|---|---|---|---|
+| model gain at 5 GHz, dB | +0.56 | +0.53 | +0.40 | +0.13 | -0.13 | -0.57 | -1.32 |
 
 ## Plots
 
