@@ -109,6 +109,10 @@ def need(found, *names):
 # code, trim and cycles are the same at 2e-3, 1e-3, 1e-4 and 1e-5, and settle reads 0.0586,
 # 0.0602, 0.0639 and 0.0653 LSB (doc/results.md), while 2e-3 takes about 18% less time.
 CALIBRATION_OPTIONS = "method=gear reltol=2e-3"
+# One offset sample in 300 at tt (seed 286) stalled its step at 1.97 us with "timestep too small"
+# at 2e-3 and at 2e-3 with trtol 1, and ran at 1e-3. Such a run is repeated once at 1e-3, and
+# the bench prints calibration_retried = 1.
+CALIBRATION_RETRY_OPTIONS = "method=gear reltol=1e-3"
 
 
 def calibration_body(stop_s):
@@ -456,9 +460,27 @@ def decision_strobes(samples, supply, settle=2):
 
 # benches
 
+def run_calibration(folder, header, text, stop):
+    """The calibration deck, repeated once at the tighter tolerance when its step stalled; (log, retried)."""
+    body = calibration_body(stop)
+    try:
+        return run_deck(folder, "calibration", header, text + body), 0
+    except BenchError:
+        log = Path(folder) / "calibration.log"
+        if not (log.exists() and "timestep too small" in log.read_text().lower()):
+            raise
+    line = f".options {CALIBRATION_OPTIONS}"
+    if body.count(line) != 1:
+        raise BenchError("the calibration deck holds its options line other than once")
+    log.rename(Path(folder) / "calibration_stalled.log")
+    retry = body.replace(line, f".options {CALIBRATION_RETRY_OPTIONS}")
+    return run_deck(folder, "calibration", header, text + retry), 1
+
+
 def calibrate(folder, header, text):
     stop = RELEASE_S + 45 * CLOCK_S
-    log = run_deck(folder, "calibration", header, text + calibration_body(stop))
+    log, retried = run_calibration(folder, header, text, stop)
+    print(f"calibration_retried = {retried}")
     t_done, supply = need(figures(log), "t_done", "vdd_level")
     names = [VBIAS, "v(clk)", "v(cal_done)", "v(xdut.chop)", "v(xdut.step_on)", "v(cal_error)",
              "v(xdut.xanalog.sense_p)", "v(xdut.xanalog.sense_n)"] + [f"v(xdut.code{bit})" for bit in BITS] + [f"v(xdut.trim{bit})" for bit in BITS]

@@ -223,3 +223,47 @@ def test_sweep_codes_must_match_their_points():
     del found["code_read_7_1"]
     with pytest.raises(cal.BenchError):
         cal.check_sweep_codes(found)
+
+
+def stalling_deck(stalls, calls):
+    """A run_deck stand-in that writes the log and stalls the first `stalls` runs."""
+    def run(folder, name, header, body, minutes=20):
+        calls.append(body)
+        stalled = len(calls) <= stalls
+        (Path(folder) / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1.97e-06\n" if stalled else "t_done = 2.3e-06\n")
+        if stalled:
+            raise cal.BenchError("ngspice failed")
+        return "t_done = 2.3e-06\n"
+    return run
+
+
+def test_stalled_calibration_is_repeated_once_at_the_tighter_tolerance(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(cal, "run_deck", stalling_deck(1, calls))
+    log, retried = cal.run_calibration(tmp_path, "header", "", 3e-6)
+    assert retried == 1 and log.startswith("t_done")
+    assert f".options {cal.CALIBRATION_OPTIONS}" in calls[0]
+    assert f".options {cal.CALIBRATION_RETRY_OPTIONS}" in calls[1]
+    assert cal.CALIBRATION_OPTIONS not in calls[1]
+    assert (tmp_path / "calibration_stalled.log").exists()
+
+
+def test_calibration_that_stalls_twice_or_fails_otherwise_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(cal, "run_deck", stalling_deck(2, []))
+    with pytest.raises(cal.BenchError):
+        cal.run_calibration(tmp_path, "header", "", 3e-6)
+
+    def other(folder, name, header, body, minutes=20):
+        (Path(folder) / f"{name}.log").write_text("Error: unknown subckt\n")
+        raise cal.BenchError("ngspice failed")
+    calls = []
+    monkeypatch.setattr(cal, "run_deck", other)
+    with pytest.raises(cal.BenchError):
+        cal.run_calibration(tmp_path, "header", "", 3e-6)
+
+
+def test_calibration_that_runs_is_not_repeated(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(cal, "run_deck", stalling_deck(0, calls))
+    assert cal.run_calibration(tmp_path, "header", "", 3e-6)[1] == 0
+    assert len(calls) == 1

@@ -104,20 +104,20 @@ The CI run (`bash .ci/run`, which runs `signoff run` on every configuration in s
 
 ### Records
 
-S11 in operation, the LO level at the IF port and the NF estimate at the five RF points come from the band and nf benches of the same CI run. The gain into 100 ohm and the NF bracket are records outside CI, made with `signoff sim` on one core on the extracted core at the four corners (`make datasheet-runs` repeats them; run folders under build/work/datasheet/runs). They ran on the design before the replica pair was widened by 4% (commit a3810e5), which left every corner's calibrated code and 5 GHz gain where they were (doc/failures.md).
+S11 in operation, the LO level at the IF port and the NF estimate at the five RF points come from the band and nf benches of the same CI run. The gain into 100 ohm and the NF bracket are records outside CI, made by `make datasheet-runs` with `signoff sim` on one core on the extracted core at the four corners, on the design of 962d550 (run folders build/work/datasheet/load100 and build/work/datasheet/nf).
 
 #### Gain into a 100 ohm load
 
-The IF port is a terminated source of about 50 ohm differential, so a resistive load costs gain. benches/load100.sp repeats the system bench (calibration from reset, 6 ns bursts at RF 5 GHz, LO 4.5 GHz) with a resistor rload across if_p and if_n beside the 150 fF per side, once at 100 ohm and once at 1 Gohm for the high-impedance stage alone. The gain into 100 ohm is the power delivered to that resistor over the available RF power. Run folders: build/work/datasheet/runs/load100_tt and load100_corners.
+The IF port is a terminated source of about 50 ohm differential, so a resistive load costs gain. benches/load100.sp repeats the system bench (calibration from reset, 6 ns bursts at RF 5 GHz, LO 4.5 GHz) with a resistor rload across if_p and if_n beside the 150 fF per side, once at 100 ohm and once at 1 Gohm for the high-impedance stage alone. The gain into 100 ohm is the power delivered to that resistor over the available RF power.
 
 | corner | code | calibrated gain, high impedance (dB) | calibrated gain into 100 ohm (dB) | cost (dB) | reset-code gain, high impedance (dB) | reset-code gain into 100 ohm (dB) | supply current, high impedance (mA) | supply power (mW) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 11 | +0.60 | -2.77 | 3.37 | +1.17 | -2.16 | 17.93 | 21.52 |
-| ss_cold | 11 | +0.71 | -2.94 | 3.66 | +1.16 | -2.48 | 14.48 | 15.63 |
-| ss_hot | 15 | +0.02 | -3.55 | 3.57 | -0.29 | -3.89 | 17.59 | 19.00 |
-| ff_cold | 10 | +1.16 | -2.00 | 3.16 | +2.07 | -1.01 | 19.85 | 26.20 |
+| tt | 11 | +0.60 | -2.77 | 3.38 | +1.17 | -2.16 | 18.05 | 21.65 |
+| ss_cold | 11 | +0.71 | -2.94 | 3.65 | +1.16 | -2.47 | 14.57 | 15.74 |
+| ss_hot | 15 | +0.02 | -3.55 | 3.57 | -0.29 | -3.89 | 17.70 | 19.12 |
+| ff_cold | 10 | +1.16 | -2.00 | 3.16 | +2.07 | -1.01 | 19.98 | 26.37 |
 
-Into 100 ohm the calibrated gain at 5 GHz is -2.00 dB at ff_cold and between -2.77 and -3.55 dB at the other corners, so the specification's -2 dB holds only into the high-impedance stage. The supply current is that of the high-impedance run. The 100 ohm load changes it by less than 0.1 mA.
+Into 100 ohm the calibrated gain at 5 GHz is -2.00 dB at ff_cold and between -2.77 and -3.55 dB at the other corners, so the specification's -2 dB holds only into the high-impedance stage. The supply current is that of the high-impedance run. The 100 ohm load raises it by less than 0.07 mA.
 
 #### RF port match in operation
 
@@ -162,7 +162,19 @@ SSB noise figure estimate in dB with the switches on, the bracket with both gate
 
 #### Offset histogram
 
-The 300-sample offset run (`make offset300`, tt, extracted core, fixed seeds) had not finished when this draft was written, so its histogram is not drawn yet. scripts/plot_offset.py draws it from the run folder once every sample has printed its figures.
+`make offset300` runs the offset bench on 300 fixed-seed mismatch samples at tt on the extracted core. Each sample calibrates from reset, then ramps iref through the comparator's trip point in both chop states, and the offset is the half difference of the two trip points referred to the replica gates. The run was made on the design of 962d550 (run folder build/work/offset300, 67 minutes on 4 cores). Sample 286 stalled in its calibration transient in that run and was run again with the calibration retry of doc/failures.md, which the other 299 samples never needed.
+
+| figure, 300 samples at tt | value |
+|---|---|
+| offset after the null, sigma | 0.64 mV (mean -0.03 mV) |
+| offset after the null, largest magnitude | 1.56 mV (28 samples above 1 mV) |
+| offset before the null, sigma | 3.71 mV (mean -0.38 mV, from -12.7 to +8.8 mV) |
+| calibrated code | 10 to 14 (11 or 12 in 242 samples) |
+| final trim | -10 to +13 LSB |
+
+The specification's 1 mV applies to the sigma, which CI reads over 30 samples. The histogram is drawn by `python3 scripts/plot_offset.py build/work/offset300 --out doc/offset300.png`.
+
+![Offset histogram](offset300.png)
 
 ### Model figures
 

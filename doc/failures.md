@@ -97,3 +97,7 @@ On the drawn core CI took 36 to 41 minutes on 8 cores and its bench times added 
 ## Tail gm above its target with the LO on
 
 The first model bench read the tail gm with the LO on at the calibrated code 3 to 7% above 8 k / R_s (1.038 at tt, 1.067 at ff_cold, where the project allows 5%), although the code lands just below the replica's crossing. With the LO on, the tail's mean gm is 4 to 10% above eight times the replica's DC gm at the same vbias (the replica sweep at tt showed 5% on DC gm alone). A first fix made the pair 4% wider than an eighth of the tail (6.24 um units) and R_s 3.9% shorter, to keep the calibrated gm where it was. The ratio then read 0.999 at tt and 1.028 at ff_cold, but ss_cold fell from code 11 to 10 (0.24 dB less gain), because its replica error at code 11 had been only +0.17 mV of a 4.6 mV step, and the temperature_drift row at ss_cold has 0.1 dB of margin. R_s was then made 4.9% shorter and I_s 4.9% larger: every corner calibrates to its former code (11, 11, 15 and 10), the 5 GHz gains and the held-code gain at ss_cold read as before (0.603, 0.711, 0.017 and 1.162 dB, and -1.897 dB), gm_ratio reads 0.989, 0.993, 0.981 and 1.017, and the step is 99.9 mV at tt (scratch runs of the model, drift and replica_sweep benches on a copy of the tree with these sizes).
+
+## Timestep too small in one calibration of 300
+
+The 300-sample offset run at tt (`make offset300` on the design of 962d550) lost sample 286: its calibration transient stopped at 1.97 us, on a falling clock edge in the middle of the code search, with "timestep too small". The same deck stopped at the same moment at reltol 2e-3 with trtol 1, and ran through at reltol 1e-3 and at 1e-4 with code 11 both times. A tighter tolerance for every calibration deck would cost about 18% of their time, so the calibration deck is now repeated once at reltol 1e-3 when its step stalls, and the trim, offset and drift benches print calibration_retried. A second stall still fails the run. Sample 286 was run again with that retry (code 11, trim -2, offset -0.15 mV), and the other 299 samples, which never stalled, are unchanged by it.
