@@ -132,7 +132,7 @@ datasheet-runs: setup netlist layout extract rtl
 	signoff sim $(DATASHEET)/lawmix_ds.toml load100 --corner $(DATASHEET_CORNERS) --at rload=100,1e9 -j 1 --out $(DATASHEET)/load100
 	signoff sim $(DATASHEET)/lawmix_ds.toml nf nf_bracket --corner $(DATASHEET_CORNERS) -j 1 --out $(DATASHEET)/nf
 	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
-	$(PYTHON) scripts/plot_gain.py $(BUILD)/signoff/lawmix --out doc/gain_corners.png
+	$(PYTHON) scripts/plot_gain.py $(BUILD)/signoff/lawmix --model-runs $(BUILD)/signoff/lawmix --out doc/gain_corners.png
 	$(PYTHON) scripts/plot_s11.py --lo-off $(BUILD)/signoff/lawmix --operating $(BUILD)/signoff/lawmix --out doc/s11.png
 	$(PYTHON) scripts/plot_nf.py --estimate $(DATASHEET)/nf --bracket $(DATASHEET)/nf --out doc/nf.png
 

@@ -46,44 +46,26 @@ Keep the LO and RF quiet from reset release until cal_done and a further 1.5 us,
 
 ## Results
 
-All figures below come from the CI run (`bash .ci/run`, which runs `signoff run` on signoff/lawmix.toml, signoff/lawmix_core.toml and signoff/crossings.toml) on a clean clone of commit 65e560e on 2026-12-22. Every bench simulated the drawn core extracted with capacitance only (Magic's extraction with the parallel fingers merged, make extract), with lo_bias, the comparator and the logic as schematic or co-simulated blocks and the spirals as lumped models. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives worst case), ss_hot (1.08 V, 105 C, passives worst case) and ff_cold (1.32 V, -40 C, passives best case).
+The CI run (`bash .ci/run`) on a clean clone of commit 231f7d5 on 2026-12-22 met all 32 rows of signoff/lawmix.toml at the four corners, and signoff/lawmix_core.toml ended SIGNOFF PASS. lawmix.toml itself ended SIGNOFF FAIL in that run because the patch of the planted fault steered_half no longer applied to the redrawn replica schematic. The patch was remade in the next commit. crossings.toml ended SIGNOFF OPEN on the one row that three recorded attempts show out of reach (tail headroom -7.3 mV at slow devices, 105 C, 1.08 V and low rppd, limit 50 mV). Every bench simulated the drawn core extracted with capacitance only. The datasheet (doc/datasheet.md) gives every figure of the run with its source, and the records made outside CI.
 
-| figure (extracted core) | limit | tt | ss_cold | ss_hot | ff_cold |
+| figure (extracted core unless marked) | limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| calibrated gain at RF 5 GHz, dB (system) | -0.5 to 1.5 | +0.60 | +0.71 | +0.02 | +1.16 |
-| lowest calibrated gain of the five RF points, dB (band) | at least -2 | -0.41 | -0.36 | -1.07 | +0.25 |
-| gain ripple over the five points, dB (band) | at most 3 | 1.45 | 1.90 | 1.72 | 1.09 |
-| gain at the reset code 16, dB (system, stretch) | -0.5 to 1.5 | +1.17 | +1.16 | -0.29 | +2.07 |
-| calibrated code (trim) | | 11 | 11 | 15 | 10 |
-| code error against the replica's own best code, LSB (trim) | at most 2 | 1 | 0 | 1 | 1 |
-| clock cycles from reset release to cal_done (trim) | at most 40 | 36 | 36 | 36 | 36 |
-| vbias at a decision, LSB from settled (trim) | at most 0.2 | 0.05 | 0.04 | 0.06 | 0.05 |
-| RF port S11, dB (s11) | at most -7 | -16.4 | -15.2 | -15.7 | -15.8 |
-| supply power, calibrated, LO on, mW (system) | at most 27 at tt | 21.5 | | | |
-| tail headroom at the LO crossing, mV (headroom) | at least 50 | 213 | 105 | 81 | 320 |
-| ladder cutoff, lowest line, GHz (lines) | at least 14 | 14.97 | 14.69 | 14.65 | 14.82 |
-| section delay spread over the six taps, % (lines) | at most 5 | 0.85 | 4.09 | 2.63 | 3.60 |
-| gain with the code held at the far temperature limit, dB (drift) | at least -2 | -1.37 | -1.90 | +0.53 | -1.29 |
-| IIP3, dBm (iip3, stretch) | at least 0 | +3.1 | | | |
-| SSB noise figure estimate at the reset code, 5 GHz, dB (nf, stretch) | at most 12 | 8.2 | 7.6 | 9.5 | 7.2 |
+| calibrated code | | 11 | 11 | 15 | 10 |
+| calibrated gain at RF 5 GHz, dB | -0.5 to 1.5 | +0.60 | +0.71 | +0.02 | +1.16 |
+| lowest calibrated gain of the five RF points, dB | at least -2 | -0.41 | -0.36 | -1.06 | +0.25 |
+| gain ripple over the five points, dB | at most 3 | 1.45 | 1.90 | 1.72 | 1.09 |
+| RF port S11 with the LO off, dB | at most -7 | -16.4 | -15.2 | -15.7 | -15.8 |
+| supply power, mW | at most 27 at tt | 21.65 | 15.74 | 19.12 | 26.37 |
+| model gain at 5 GHz minus the transistors', dB (model) | -0.5 to 0.5 | +0.20 | +0.13 | +0.30 | +0.20 |
+| SSB noise figure estimate, worst of five RF points, dB (stretch) | at most 12 | 8.9 | 8.2 | 10.3 | 8.1 |
 
-| mismatch run at tt on the extracted core (fixed seeds) | limit | result |
-|---|---|---|
-| code error, 20 samples (trim) | at most 2 LSB in every sample | 0 or 1 |
-| sense chain offset after the null, referred to the replica gates, 30 samples (offset) | sigma at most 1 mV | 0.58 mV |
-| the same before the null (offset) | sigma at most 5 mV | 3.11 mV |
-
-The drawn core alone (signoff/lawmix_core.toml) has zero DRC errors and an LVS match, and its RF port S11 with the lumped spirals, the LO bias and the comparator is at most -15.2 dB over the four corners. Its three planted faults are caught: the comparator inputs swapped (calibration_code), one LO padding capacitor at half value (lines_delay) and a replica unit in the other half's place of the common centroid (lvs). At the two crossings of signoff/crossings.toml the calibrated 5 GHz gain is -0.25 dB (fast devices, 1.08 V, 105 C) and -0.17 dB (slow devices, 1.08 V, 105 C, low rppd), and the tail headroom is 134.5 and -7.3 mV. With iref at the ends of its tolerance (18 uA at ss_hot, 22 uA at ff_cold) the trim bench holds its code margin and code error in the same configuration since 65e560e (codes 17 and 9, `signoff sim signoff/crossings.toml trim`).
+The sense chain offset after the null is 0.60 mV sigma over 30 samples in CI and 0.64 mV over the 300 samples of `make offset300`. The logic passes its 751-case testbench, and its OpenROAD flow closes with no violation, 2.78 ns of setup slack and 0.13 ns of hold slack at the slow and fast corners. Its planted faults were caught in that run, the lawmix_core fault and three of lawmix.toml. The fourth, steered_half, with its remade patch drives the model's lowest gain at tt to -6.40 dB against the -2 dB of model_band (`signoff sim signoff/lawmix.toml model --corner tt` on a patched copy of the commit after 231f7d5).
 
 ![Calibrated gain over the band](doc/band_gain.png)
 
 The plot is drawn by scripts/plot_band.py (`make plots`) from the band runs of the same CI run, and doc/layout.png by scripts/plot_layout.py.
 
-The run took 26.5 minutes on 8 cores, and the bench times it printed add up to 151 CPU-minutes (offset 52, band 29, trim 21, drift 13, lines 12, system 11 and the crossings' system 5), inside the project's aims of 30 minutes and 180 CPU-minutes. Gains at 4.5, 5.0, 6.0 and 7.5 GHz are read over 4 ns windows since that run, which read 0.01 to 0.02 dB below the 10 ns windows of the runs before (doc/results.md).
-
-In that run lawmix.toml ended SIGNOFF OPEN with 23 of its 28 rows met, the five open rows those of parts not built then (the real-number model with its gm_ratio, the OpenROAD flow of the logic); lawmix_core.toml ended SIGNOFF PASS and crossings.toml SIGNOFF OPEN on the out-of-reach headroom.
-
-The CI run on a clean clone of a3810e5 (2026-12-22, extracted core) followed the model, the flow, the logic's agreement checks and the replica resize. lawmix.toml and lawmix_core.toml both ended SIGNOFF PASS, and crossings.toml SIGNOFF OPEN on the same headroom case (-7.3 mV). Every corner calibrated to the code it had (11, 11, 15, 10) and the figures of the table above moved by at most 0.01 dB, except these: the model's 5 GHz gain minus the transistors' +0.20, +0.13, +0.30 and +0.20 dB (tt, ss_cold, ss_hot, ff_cold; row within 0.5 dB); gm_ratio 0.989, 0.993, 0.981 and 1.017; the model's lowest gain over the band -0.64, -0.77, -1.47 and +0.25 dB; the NF estimate at the calibrated code, worst of five RF points, 8.9, 8.2, 10.3 and 8.1 dB; S11 in operation at most -17.4, -15.4, -15.8 and -19.0 dB; offset sigma 0.60 mV after the null and 3.76 mV before (30 samples, the wider replica pair); flow 0 violations, setup slack 2.78 ns, hold slack 0.13 ns; all five planted faults caught. That run shared the machine with a 300-sample offset run, so its 62 minutes and 378 CPU-minutes of bench time are not a measure of the budget.
+The run took 16.2 minutes on 8 cores (972 s from the unit tests to the last verdict), and the bench times it printed add up to 86 CPU-minutes (offset 27, band 13, trim 13, system 7, drift 6, model 6, lines 6, flow 3, iip3 2, headroom 2), inside the project's aims of 30 minutes and 180 CPU-minutes. The same benches took about twice as long on the machine of the earlier runs (31 minutes and 173 CPU-minutes for the run of 962d550, doc/results.md).
 
 ## Using it
 
@@ -96,7 +78,7 @@ Two commands do all the set-up on a fresh machine:
 | `make system` | netlists the schematics, draws and extracts the core, builds the logic for co-simulation, and runs the whole circuit from reset at the typical corner, printing the gain at the reset code and after calibration |
 | `make test` | the project's own unit tests (measurement scripts, the logic's testbench), then `signoff run` on each configuration in signoff/ |
 
-`make layout` draws the core into build/gds/lawmix_core.gds, and `make extract` writes Magic's capacitance extraction of it with the parallel fingers merged (build/extracted/lawmix_core_merged.spice), which every bench simulates. `make layout-rc` runs an RC extraction and prints the resistance budgets of the core (wiring from each RF tap to its gate fingers, IR drop to the tail and replica sources); it is not part of CI. `make blocks` runs the block-level design benches (replica sweep and offset, comparator, co-simulation smoke test) at the typical corner. Three targets make the datasheet's records outside CI: `make offset300` (300 mismatch samples of the offset bench, about 10 CPU-hours, JOBS cores at a time), `make model-records` (the gain model on fine grids, against LO power and against RF power, as CSV files under build/model_records) and `make datasheet-runs` (the gain into a 100 ohm load and the NF bracket, then the plots).
+`make layout` draws the core into build/gds/lawmix_core.gds, and `make extract` writes Magic's capacitance extraction of it with the parallel fingers merged (build/extracted/lawmix_core_merged.spice), which every bench simulates. `make layout-rc` runs an RC extraction and prints the resistance budgets of the core (wiring from each RF tap to its gate fingers, IR drop to the tail and replica sources); it is not part of CI. `make blocks` runs the block-level design benches (replica sweep and offset, comparator, co-simulation smoke test) at the typical corner. Three targets make the datasheet's records outside CI: `make offset300` (300 mismatch samples of the offset bench, 4.4 CPU-hours in the run of 962d550, JOBS cores at a time), `make model-records` (the gain model on fine grids, against LO power and against RF power, as CSV files under build/model_records) and `make datasheet-runs` (the gain into a 100 ohm load and the NF bracket, then the plots).
 
 ## Files
 

@@ -84,23 +84,48 @@ cal_error is asserted with cal_done when the final trim magnitude is 15, when ei
 
 ## Results
 
-The CI run (`bash .ci/run`, which runs `signoff run` on every configuration in signoff/) holds every row of the specification at the four corners. Its figures go in the table below. The benches simulate the drawn core extracted with capacitance only (Magic, parallel fingers merged), with lo_bias, the comparator and the logic as schematics or co-simulation and the spirals as lumped models.
+The figures below come from the CI run (`bash .ci/run`, which runs `signoff run` on every configuration in signoff/) on a clean clone of commit 231f7d5 on 2026-12-22. The benches simulate the drawn core extracted with capacitance only (Magic, parallel fingers merged), with lo_bias, the comparator and the logic as schematics or co-simulation and the spirals as lumped models. "Extracted" marks a transistor-level figure of that netlist, "model" a figure of the real-number model with its parameters read from block runs on the same netlist at the same corner, and "logic" a run of the RTL or of its flow. In that run all 32 rows of lawmix.toml were met, lawmix_core.toml ended SIGNOFF PASS, and crossings.toml SIGNOFF OPEN on the headroom case listed under Limits of the figures. lawmix.toml ended SIGNOFF FAIL only because the patch of one planted fault (steered_half) no longer applied to the redrawn replica schematic. The patch was remade in the next commit, where it drives the model's lowest gain at tt to -6.40 dB (`signoff sim` of the model bench on a patched copy).
 
 | figure | source | limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| lowest calibrated gain of the five RF points, dB (band) | extracted | at least -2 | | | | |
-| gain ripple over the five points, dB (band) | extracted | at most 3 | | | | |
-| calibrated gain at RF 5 GHz, dB (system) | extracted | -0.5 to 1.5 | | | | |
-| gain at the reset code, 5 GHz, dB (system, stretch) | extracted | -0.5 to 1.5 | | | | |
-| RF port S11 with the LO off, dB (s11) | extracted | at most -7 | | | | |
-| clock cycles from reset release to cal_done (trim) | extracted | at most 40 | | | | |
-| code error, LSB (trim) | extracted | at most 2 | | | | |
-| code error in 20 mismatch samples, LSB (trim) | extracted | at most 2 | | | | |
-| sense chain offset sigma, 30 samples, mV (offset) | extracted | at most 1 | | | | |
-| supply power, calibrated, LO on, mW (system) | extracted | at most 27 at tt | | | | |
-| model gain at 5 GHz minus the transistors', dB (model) | model | -0.5 to 0.5 | | | | |
-| IIP3, dBm (iip3, stretch) | extracted | at least 0 at tt | | | | |
-| SSB noise figure estimate, worst of the five RF points, dB (nf, stretch) | extracted | at most 12 | | | | |
+| calibrated code (trim) | extracted | 2 or more from a rail | 11 | 11 | 15 | 10 |
+| calibrated gain at RF 5 GHz, dB (system) | extracted | -0.5 to 1.5 | +0.60 | +0.71 | +0.02 | +1.16 |
+| lowest calibrated gain of the five RF points, dB (band) | extracted | at least -2 | -0.41 | -0.36 | -1.06 | +0.25 |
+| gain ripple over the five RF points, dB (band) | extracted | at most 3 | 1.45 | 1.90 | 1.72 | 1.09 |
+| gain at the reset code 16, 5 GHz, dB (system, stretch) | extracted | -0.5 to 1.5 | +1.17 | +1.16 | -0.29 | +2.07 (missed) |
+| gain with the code held at the far temperature limit, dB (drift) | extracted | at least -2 | -1.37 | -1.90 | +0.53 | -1.29 |
+| RF port S11 with the LO off, dB (s11) | extracted | at most -7 | -16.4 | -15.2 | -15.7 | -15.8 |
+| RF port S11 in operation, worst of the five RF points, dB (band) | extracted | at most -7 | -17.4 | -15.4 | -15.8 | -19.0 |
+| clock cycles from reset release to cal_done (trim) | extracted | at most 40 | 36 | 36 | 36 | 36 |
+| code error against the replica's own best code, LSB (trim) | extracted | at most 2 | 1 | 0 | 1 | 1 |
+| vbias at a decision, LSB from settled (trim) | extracted | at most 0.2 | 0.05 | 0.04 | 0.06 | 0.05 |
+| tail headroom at the LO crossing, mV (headroom) | extracted | at least 50 | 213 | 104 | 81 | 320 |
+| lowest ladder cutoff, GHz (lines) | extracted | at least 14 | 14.97 | 14.69 | 14.65 | 14.82 |
+| section delay spread over the six taps, % (lines) | extracted | at most 5 | 0.86 | 4.09 | 2.63 | 3.55 |
+| supply current, calibrated, LO and RF on, mA (system) | extracted | | 18.05 | 14.57 | 17.70 | 19.98 |
+| supply power, mW (system) | extracted | at most 27 at tt | 21.65 | 15.74 | 19.12 | 26.37 |
+| LO power at the IF port, highest of the five LO frequencies, dBm into 100 ohm (band) | extracted | | +1.4 | +0.1 | +1.4 | +2.0 |
+| SSB noise figure estimate, worst of the five RF points, dB (nf, stretch) | extracted | at most 12 | 8.9 | 8.2 | 10.3 | 8.1 |
+| IIP3, two tones at 5.0 and 5.05 GHz, dBm (iip3, stretch) | extracted | at least 0 at tt | +3.2 | | | |
+| tail gm with the LO on against 8 k / R_s (model) | extracted | 0.95 to 1.05 | 0.989 | 0.993 | 0.981 | 1.017 |
+| model gain at 5 GHz minus the transistors', dB (model) | model | -0.5 to 0.5 | +0.20 | +0.13 | +0.30 | +0.20 |
+| lowest model gain from 3.1 to 8.7 GHz by 0.1 GHz, dB (model) | model | at least -2 | -0.64 | -0.77 | -1.47 | +0.25 |
+
+| mismatch run at tt (fixed seeds) | source | limit | result |
+|---|---|---|---|
+| code error, 20 samples (trim) | extracted | at most 2 LSB in every sample | 0 or 1 |
+| cal_error, 20 samples (trim) | extracted | low in every sample | low |
+| sense chain offset after the null, referred to the replica gates, 30 samples (offset) | extracted | sigma at most 1 mV | 0.60 mV |
+| the same before the null (offset) | extracted | sigma at most 5 mV | 3.76 mV |
+
+| logic | source | limit | result |
+|---|---|---|---|
+| testbench of lawmix_cal, 751 cases (logic) | logic | no failure, no unknown output | 0 failures, 0 unknown outputs |
+| OpenROAD flow of lawmix_cal, routing, antenna and DRC violations (flow) | logic | 0 | 0 |
+| setup slack, worst of the slow and fast corners with a 5% derate, ns (flow) | logic | at least 0 | 2.78 |
+| hold slack, ns (flow) | logic | at least 0 | 0.13 |
+
+The reset-code gain is a stretch row of the specification. At ff_cold the uncalibrated tail runs 0.57 dB above the window, which is the error that calibration removes. With the code held at rst_n low and no clock edge, the DAC pins read code 16 and cal_done is low at every corner (reset_hold). cal_error stayed low in every calibration of the run. At the crossings of crossings.toml the calibrated 5 GHz gain is -0.25 dB (fast devices, 1.08 V, 105 C) and -0.16 dB (slow devices, 1.08 V, 105 C, low rppd), and with iref at 18 uA (ss_hot) and 22 uA (ff_cold) the code lands at 17 and 9 with cal_error low.
 
 ### Records
 
@@ -121,7 +146,7 @@ Into 100 ohm the calibrated gain at 5 GHz is -2.00 dB at ff_cold and between -2.
 
 #### RF port match in operation
 
-The band bench reads S11 at each RF point from the incident wave (half the source voltage) and the reflected wave (the port voltage less that half) at the RF frequency, with the LO on and the code calibrated. The specification's row is held by the s11 bench, which reads the port by .ac with the LO off at codes 0 and 31.
+The band bench reads S11 at each RF point from the incident wave (half the source voltage) and the reflected wave (the port voltage less that half) at the RF frequency, with the LO on and the code calibrated. The specification's row is held by the s11 bench, which reads the port by .ac with the LO off at codes 0 and 31, and the project row s11_operating holds the worst of the five readings below at -7 dB or less.
 
 S11 in dB, calibrated, LO 7 dBm, RF -20 dBm:
 
@@ -201,15 +226,15 @@ The model's compression is a cubic term fitted to the transistors' IIP3 at tt (+
 
 ## Plots
 
-| plot | generator | command |
-|---|---|---|
-| calibrated gain over RF at every corner, with the model's curve once it exists | scripts/plot_gain.py | `python3 scripts/plot_gain.py build/work/datasheet/runs/band_tt build/work/datasheet/runs/band_corners --bench band_operation --out doc/gain_corners.png` |
-| S11 over frequency, LO off and in operation | scripts/plot_s11.py | `python3 scripts/plot_s11.py --lo-off build/work/datasheet/runs/s11 --operating build/work/datasheet/runs/band_tt build/work/datasheet/runs/band_corners --bench band_operation --out doc/s11.png` |
-| NF estimate over RF with the bracket | scripts/plot_nf.py | `python3 scripts/plot_nf.py --estimate build/work/datasheet/runs/nf_tt build/work/datasheet/runs/nf_corners --bracket build/work/datasheet/runs/nf_tt build/work/datasheet/runs/nf_corners --out doc/nf.png` |
-| offset histogram, 300 samples | scripts/plot_offset.py | `python3 scripts/plot_offset.py build/work/offset300 --out doc/offset300.png` (not drawn yet) |
-| drawn core | scripts/plot_layout.py | `make plots` |
+Each plot is drawn by a committed script from the run named beside it. CI leaves its runs under build/signoff/lawmix of the clone it ran in, and `make datasheet-runs` draws the first three plots again after a CI run in the same tree.
 
-plot_gain.py takes the model's gain with `--model FILE.csv`, a CSV with the columns rf_ghz and gain_db and optionally corner.
+| plot | run | command |
+|---|---|---|
+| calibrated gain over RF at every corner, the transistors' five points with the model's curve | CI run of 231f7d5 (band and model benches) | `python3 scripts/plot_gain.py build/signoff/lawmix --model-runs build/signoff/lawmix --out doc/gain_corners.png` |
+| S11 over frequency, LO off and in operation | CI run of 231f7d5 (s11 and band benches) | `python3 scripts/plot_s11.py --lo-off build/signoff/lawmix --operating build/signoff/lawmix --out doc/s11.png` |
+| NF estimate over RF with the bracket | `make datasheet-runs` on 962d550 (nf and nf_bracket benches) | `python3 scripts/plot_nf.py --estimate build/work/datasheet/nf --bracket build/work/datasheet/nf --out doc/nf.png` |
+| offset histogram, 300 samples | `make offset300` on 962d550 | `python3 scripts/plot_offset.py build/work/offset300 --out doc/offset300.png` |
+| drawn core | layout of 231f7d5 | `make plots` (scripts/plot_layout.py in KLayout) |
 
 ![Calibrated gain over RF at every corner](gain_corners.png)
 
@@ -219,9 +244,14 @@ plot_gain.py takes the model's gain with `--model FILE.csv`, a CSV with the colu
 
 ![Drawn core](layout.png)
 
-
 ## Limits of the figures
 
 The noise figures are estimates. ngspice has no periodic noise analysis, so the nf bench holds the switches at their on-state operating point and raises the static noise figure by pi^2/4, the factor by which a hard-switched pair passes the signal at 2/pi while passing white noise at full power. The noise of the IF terminations gets the same factor, which overstates it. The bracket holds both switch gates at vlocm for the whole LO cycle, which overstates the switch noise, so the true figure lies between the two curves.
 
 The gains are read over 4 ns (4.5, 5.0, 6.0 and 7.5 GHz) or 10 ns (3.1 and 8.7 GHz) windows that start 2 ns after each burst, so they are the response after about 20 IF cycles, not a settled tone. Shorter windows read 0.01 to 0.02 dB below 10 ns windows at 4.5 and 5 GHz (doc/results.md).
+
+Slow devices at 105 C and 1.08 V with low rppd (a crossing of the specification's ranges, not one of the four corners) calibrate to a high code, and the tail of cell 2 leaves saturation at the LO crossing: the headroom reads -7.3 mV against the 50 mV of the specification, while the gain at 5 GHz there is still -0.16 dB. Three recorded attempts with a higher vlocm reached at most 49 mV and cost the fast hot corner up to 0.44 dB, so this row stays open (doc/failures.md).
+
+The gain at the reset code is read 1.5 us after reset, while vrf is still 4 to 16 mV from its settled value (the system bench prints vrf_lag_uncal_mv). The calibrated gain is read after vrf has settled to within 3 mV.
+
+With iref missing every comparator decision is set by offset and noise. The logic then raises cal_error in every calibration of its testbench and in the whole-circuit run with iref at 0 A, but over 8000 random-comparator calibrations with other seeds 3 ended without it, so cal_error is not a certain detector of a missing iref.

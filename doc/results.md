@@ -160,6 +160,10 @@ The settle reading moves by 0.007 LSB from 2e-3 to 1e-5, against the 0.2 LSB row
 
 E3, iref at the ends of its tolerance: signoff/crossings.toml now runs the trim bench in CI with iref at 18 uA at ss_hot and 22 uA at ff_cold. They calibrate to codes 17 and 9 (code margin 14 and 9, code error 1 and 0 LSB, settle 0.079 and 0.045 LSB, `signoff sim signoff/crossings.toml trim` on this tree).
 
-## Not run yet
+## CI time
 
-The 300-sample offset run for the datasheet has not been run.
+The CI run on a clean clone of 962d550 (2026-12-22, the machine otherwise idle) exited 0 after 1871 s (31.2 minutes), and its printed bench times added up to 172.5 CPU-minutes (offset 53, band 30, trim 23, drift 13, model 12, lines 11, system 11, flow 5). The CI run of 231f7d5 on the same day, after a restart of the machine, took 972 s and 86 CPU-minutes with the same benches at the same sizes and the same calibrated codes. Between the two commits the netlists are the same, and the benches gained only the calibration retry (which no run of 231f7d5 needed), the model bench's new order, four testbench cases and a project row read from an existing figure, so the halving comes from the machine.
+
+## 300 offset samples
+
+`make offset300` on the design of 962d550 (run folder build/work/offset300, 4 cores, 67 minutes) ran 299 of its 300 samples; sample 286 stopped its calibration transient with "timestep too small" and ran at reltol 1e-3 (doc/failures.md). With that sample run again through the calibration retry, the offset after the null has a sigma of 0.64 mV (largest 1.56 mV) and before it 3.71 mV, and the codes run from 10 to 14. The histogram is doc/offset300.png.
