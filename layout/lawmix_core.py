@@ -94,41 +94,46 @@ def via_stack(cell, lower, upper, x1, y1, x2, y2):
         via_array(cell, METALS[level], x1 + margin, y1 + margin, x2 - margin, y2 - margin)
 
 
-def read_subckt(name):
-    """Devices of one subckt of build/xschem/<name>.spice as {device: (nets, params)}."""
-    path = os.path.join(NETLISTS, f"{name}.spice")
+def read_netlist(path, name):
+    """Ports and device lines (as words) of one subckt, with continuation lines joined."""
     if not os.path.exists(path):
         sys.exit(f"lawmix_core: {path} is missing; run make netlist first")
-    lines = []
-    for raw in open(path):
-        raw = raw.rstrip("\n")
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    devices = {}
-    inside = False
-    for line in lines:
+    with open(path) as handle:
+        text = handle.read().replace("\n+", " ")
+    ports, lines, inside = None, [], False
+    for line in text.splitlines():
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
         if words[0].lower() == ".subckt":
             inside = words[1] == name
+            if inside:
+                ports = words[2:]
             continue
         if words[0].lower() == ".ends":
             if inside:
                 break
             continue
         if inside and words[0][0] in "Xx":
-            params = {}
-            nets = []
-            for word in words[1:]:
-                if "=" in word:
-                    key, value = word.split("=", 1)
-                    params[key.lower()] = value
-                else:
-                    nets.append(word)
-            devices[words[0]] = (nets, params)
+            lines.append(words)
+    if ports is None:
+        raise ValueError(f"no subckt {name} in {path}")
+    return ports, lines
+
+
+def read_subckt(name):
+    """Devices of one subckt of build/xschem/<name>.spice as {device: (nets, params)}."""
+    devices = {}
+    for words in read_netlist(os.path.join(NETLISTS, f"{name}.spice"), name)[1]:
+        params = {}
+        nets = []
+        for word in words[1:]:
+            if "=" in word:
+                key, value = word.split("=", 1)
+                params[key.lower()] = value
+            else:
+                nets.append(word)
+        devices[words[0]] = (nets, params)
     return devices
 
 
@@ -497,20 +502,9 @@ def replica_um(text):
 
 
 def replica_read_netlist(path=REPLICA_NETLIST, name="replica"):
-    with open(path) as handle:
-        text = handle.read().replace("\n+", " ")
-    ports, devices, inside = None, {}, False
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt" and words[1] == name:
-            ports, inside = words[2:], True
-            continue
-        if not inside:
-            continue
-        if words[0].lower() == ".ends":
-            break
+    ports, lines = read_netlist(path, name)
+    devices = {}
+    for words in lines:
         params = dict(w.split("=", 1) for w in words if "=" in w)
         plain = [w for w in words if "=" not in w]
         model = plain[-1]
@@ -529,8 +523,6 @@ def replica_read_netlist(path=REPLICA_NETLIST, name="replica"):
         if int(params.get("m", "1")) != 1:
             raise ValueError("m on %s is not drawn" % plain[0])
         devices[plain[0]] = device
-    if ports is None:
-        raise ValueError("no subckt %s in %s" % (name, path))
     return ports, devices
 
 
@@ -1201,31 +1193,17 @@ def dac_value(text):
 
 
 def dac_read_netlist(path=DAC_NETLIST, subckt="bias_dac"):
-    ports, devices, inside = [], {}, False
-    with open(path) as handle:
-        for line in handle:
-            words = line.split()
-            if not words or words[0].startswith("*"):
-                continue
-            if words[0].lower() == ".subckt" and words[1] == subckt:
-                ports, inside = words[2:], True
-                continue
-            if not inside:
-                continue
-            if words[0].lower() == ".ends":
-                break
-            if words[0][0].upper() != "X" or len(words) < 6:
-                continue
-            params = dict(word.split("=", 1) for word in words[6:] if "=" in word)
-            if not words[5].startswith("sg13_"):
-                continue
-            devices[words[0]] = {
-                "nets": words[1:5], "model": words[5],
-                "w": dac_value(params["w"]) * 1e6, "l": dac_value(params["l"]) * 1e6,
-                "ng": int(params.get("ng", "1")), "m": int(params.get("m", "1")),
-            }
-    if not ports:
-        raise RuntimeError("subckt %s not found in %s" % (subckt, path))
+    ports, lines = read_netlist(path, subckt)
+    devices = {}
+    for words in lines:
+        if len(words) < 6 or not words[5].startswith("sg13_"):
+            continue
+        params = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+        devices[words[0]] = {
+            "nets": words[1:5], "model": words[5],
+            "w": dac_value(params["w"]) * 1e6, "l": dac_value(params["l"]) * 1e6,
+            "ng": int(params.get("ng", "1")), "m": int(params.get("m", "1")),
+        }
     for name, device in devices.items():
         if device["m"] != 1:
             raise RuntimeError("%s: m=%d is not drawn" % (name, device["m"]))

@@ -655,15 +655,23 @@ def command_drift(folder, header, netlist):
     print(f"gain_min_db = {min(gains):.4g}")
 
 
+def signoff_paths():
+    """The run folder, header and netlist that signoff gives a command bench, or None with a message."""
+    try:
+        return tuple(os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    except KeyError as error:
+        print(f"Error: {error.args[0]} is not set; run this through signoff", file=sys.stderr)
+        return None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["trim", "offset", "drift"])
     args = parser.parse_args(argv)
-    try:
-        folder, header, netlist = (os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-    except KeyError as error:
-        print(f"Error: {error.args[0]} is not set; run this through signoff", file=sys.stderr)
+    paths = signoff_paths()
+    if paths is None:
         return 2
+    folder, header, netlist = paths
     try:
         {"trim": command_trim, "offset": command_offset, "drift": command_drift}[args.bench](folder, header, netlist)
     except (BenchError, MeasureError) as error:

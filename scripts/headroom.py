@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from calibration import (BenchError, analog_only, circuit_text, figures, hold, need,  # noqa: E402
-                         replica_error, run_deck, sweep_body, check_sweep_codes, word_pins)
+                         replica_error, run_deck, signoff_paths, sweep_body, check_sweep_codes, word_pins)
 from measure import MeasureError, checked_window, read_wrdata  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -320,11 +320,10 @@ def main(argv=None):
         if args.list:
             command_list(args.list)
             return 0
-        try:
-            folder, header, netlist = (os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-        except KeyError as error:
-            print(f"Error: {error.args[0]} is not set; run this through signoff", file=sys.stderr)
+        paths = signoff_paths()
+        if paths is None:
             return 2
+        folder, header, netlist = paths
         command_bench(folder, header, netlist)
     except (BenchError, MeasureError, OSError) as error:
         print(f"Error: {error}", file=sys.stderr)

@@ -25,9 +25,9 @@ def columns(tap):
     return f"v({tap})", f"i(vp{tap})"
 
 
-def tap_capacitances(time, waves, frequency, sides, start, length):
-    """Capacitance of each tap of a line, Im(I / V) / omega at the line's fundamental."""
-    taps = []
+def tap_admittances(time, waves, frequency, sides, start, length):
+    """Complex admittance I / V of each tap of a line at its fundamental, a differential line in differential mode."""
+    found = []
     for index in range(2):
         voltage = current = 0
         for sign, side in zip((1, -1), sides):
@@ -36,8 +36,14 @@ def tap_capacitances(time, waves, frequency, sides, start, length):
             current += sign * tone(time, waves[probe], frequency, start, length)
         if abs(voltage) < 1e-6:
             raise MeasureError(f"tap {sides[0][index]} holds no tone at {frequency:g} Hz")
-        taps.append((current / voltage).imag / (2 * math.pi * frequency))
-    return taps
+        found.append(current / voltage)
+    return found
+
+
+def tap_capacitances(time, waves, frequency, sides, start, length):
+    """Capacitance of each tap of a line, Im(I / V) / omega at the line's fundamental."""
+    return [admittance.imag / (2 * math.pi * frequency)
+            for admittance in tap_admittances(time, waves, frequency, sides, start, length)]
 
 
 def lines_figures(time, waves, start, length):

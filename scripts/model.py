@@ -13,11 +13,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from calibration import (BITS, COUNT_ORIGIN_S, CLOCK_S, MARKER, PINS, BenchError, bits_value,  # noqa: E402
-                         calibration_body, check_sweep_codes, circuit_text, figures, hold, iref_amps, need,
+                         calibration_body, check_sweep_codes, circuit_text, signoff_paths, figures, hold, iref_amps, need,
                          replica_error, run_deck, sweep_body, trim_value, word_pins)
 from headroom import (flatten, held_code, plain_net, schematic_tail, check_size, spice_number, subcircuits,  # noqa: E402
                       tail_fingers, with_includes)
-from lines import SECTION_H, columns  # noqa: E402
+from lines import SECTION_H, columns, tap_admittances  # noqa: E402
 from measure import MeasureError, checked_window, differential, gain_db, read_wrdata, tone, whole_cycles  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -252,20 +252,9 @@ def operation_deck(code, supply, probes, nodes):
     return "\n".join(lines), saves
 
 
-def tap_admittances(time, waves, line, start=SETTLE_S, length=WINDOW_S):
-    """Complex admittance I / V of each tap of a line at its own frequency, differential lines in differential mode."""
-    frequency, sides = LINE_HZ[line], LINE_TAPS[line]
-    found = []
-    for index in range(2):
-        voltage = current = 0
-        for sign, side in zip((1, -1), sides):
-            node, probe = columns(side[index])
-            voltage += sign * tone(time, waves[node], frequency, start, length)
-            current += sign * tone(time, waves[probe], frequency, start, length)
-        if abs(voltage) < 1e-6:
-            raise MeasureError(f"tap {sides[0][index]} holds no tone at {frequency:g} Hz")
-        found.append(current / voltage)
-    return found
+def line_admittances(time, waves, line, start=SETTLE_S, length=WINDOW_S):
+    """Complex admittance I / V of each tap of a line at its own frequency."""
+    return tap_admittances(time, waves, LINE_HZ[line], LINE_TAPS[line], start, length)
 
 
 def window_mean(time, wave, start=SETTLE_S, length=WINDOW_S):
@@ -489,7 +478,7 @@ def block_runs(folder, header, text, code):
     time, columns_read = read_wrdata(Path(folder) / "operation.txt", saves)
     waves = dict(zip(saves, columns_read))
     checked_window(time, SETTLE_S, WINDOW_S, MAX_STEP_S)
-    lines = {line: tap_admittances(time, waves, line) for line in LINE_TAPS}
+    lines = {line: line_admittances(time, waves, line) for line in LINE_TAPS}
     cells = cell_parameters(time, waves, found, model, nodes)
     ends = dict(zip((*TERMINATIONS, "c_block_rf"), need(read, *TERMINATIONS, "c_block_rf")))
     ends.update(end_capacitances(text, folder))
@@ -628,11 +617,10 @@ def main(argv=None):
             print(f"Error: {error}", file=sys.stderr)
             return 1
         return 0
-    try:
-        folder, header, netlist = (os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-    except KeyError as error:
-        print(f"Error: {error.args[0]} is not set; run this through signoff", file=sys.stderr)
+    paths = signoff_paths()
+    if paths is None:
         return 2
+    folder, header, netlist = paths
     try:
         command_bench(folder, header, netlist)
     except (BenchError, MeasureError, OSError, subprocess.TimeoutExpired) as error:

@@ -5,6 +5,8 @@ import re
 import sys
 from pathlib import Path
 
+from plotting import new_figure, save
+
 POINTS = (("3g1", 3.1), ("4g5", 4.5), ("6g0", 6.0), ("7g5", 7.5), ("8g7", 8.7))
 
 
@@ -24,16 +26,12 @@ def main(argv):
     if len(argv) != 3:
         print("usage: plot_band.py RUN_FOLDER OUT.png", file=sys.stderr)
         return 2
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
     logs = sorted(Path(argv[1]).glob("spec/band/*/post.log"))
     logs = [log for log in logs if "sample" not in log.parent.name]
     if not logs:
         print(f"Error: no band run under {argv[1]}", file=sys.stderr)
         return 1
-    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    figure, axes = new_figure((5, 3.2))
     for log in logs:
         points = band_gains(log)
         axes.plot([f for f, _ in points], [g for _, g in points], marker="o", label=log.parent.name)
@@ -41,10 +39,7 @@ def main(argv):
     axes.set_xlabel("RF frequency (GHz), LO 0.5 GHz below")
     axes.set_ylabel("conversion gain (dB)")
     axes.set_title("Calibrated gain, extracted core, band bench")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(argv[2])
+    save(figure, axes, argv[2])
     return 0
 
 

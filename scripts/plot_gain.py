@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 from plot_band import band_gains
+from plotting import new_figure, save
 
 CORNER_ORDER = ("tt", "ss_cold", "ss_hot", "ff_cold")
 
@@ -73,11 +74,7 @@ def main(argv=None):
         print(f"Error: {error}", file=sys.stderr)
         return 1
 
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, axes = plt.subplots(figsize=(7, 4.2), dpi=100)
+    figure, axes = new_figure()
     colours = {}
     for corner, gains in points.items():
         line, = axes.plot([f for f, _ in gains], [g for _, g in gains], marker="o", linestyle=":", linewidth=1, label=f"{corner}, transistors")
@@ -89,10 +86,7 @@ def main(argv=None):
     axes.set_xlabel("RF frequency (GHz), LO 0.5 GHz below")
     axes.set_ylabel("conversion gain (dB)")
     axes.set_title(args.title)
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(args.out)
+    save(figure, axes, args.out)
     return 0
 
 

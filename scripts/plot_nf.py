@@ -7,6 +7,7 @@ import sys
 import numpy as np
 
 from plot_gain import corner_logs
+from plotting import new_figure, save
 
 
 def table(path, columns):
@@ -42,11 +43,7 @@ def main(argv=None):
         print(f"Error: {error}", file=sys.stderr)
         return 1
 
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, axes = plt.subplots(figsize=(7, 4.2), dpi=100)
+    figure, axes = new_figure()
     colours = {}
     for corner, (frequency, (nf,)) in estimates.items():
         line, = axes.plot(frequency, nf, label=f"{corner}, switches on")
@@ -57,12 +54,9 @@ def main(argv=None):
     axes.set_xlabel("RF frequency (GHz)")
     axes.set_ylabel("SSB noise figure estimate (dB)")
     axes.set_title("NF estimate from .noise at the calibrated code, extracted core")
-    axes.grid(True, alpha=0.3)
     low = min(float(min(nf)) for _, (nf,) in [*estimates.values(), *brackets.values()])
     axes.set_ylim(min(low, 12.0) - 2.5, 12.5)
-    axes.legend(fontsize=8, ncol=2, loc="lower center")
-    figure.tight_layout()
-    figure.savefig(args.out)
+    save(figure, axes, args.out, ncol=2, loc="lower center")
     return 0
 
 

@@ -6,6 +6,7 @@ import re
 import statistics
 import sys
 from pathlib import Path
+from plotting import new_figure, save
 
 FIGURES = ("offset_mv", "raw_offset_mv")
 
@@ -55,11 +56,7 @@ def main(argv=None):
         print(f"{name}_mean = {statistics.fmean(values[name]):.4g}")
     print(f"samples = {count}")
 
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, axes = plt.subplots(figsize=(7, 4.2), dpi=100)
+    figure, axes = new_figure()
     low = min(min(v) for v in values.values())
     high = max(max(v) for v in values.values())
     bins = [low + (high - low) * i / 40 for i in range(41)] if high > low else 10
@@ -68,10 +65,7 @@ def main(argv=None):
     axes.set_xlabel("offset referred to the replica gates (mV)")
     axes.set_ylabel("samples")
     axes.set_title(f"Sense chain offset, {count} mismatch samples at tt, extracted core")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(args.out)
+    save(figure, axes, args.out)
     return 0
 
 

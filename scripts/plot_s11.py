@@ -8,6 +8,7 @@ import sys
 import numpy as np
 
 from plot_gain import corner_logs
+from plotting import new_figure, save
 
 POINTS = (("3g1", 3.1), ("4g5", 4.5), ("6g0", 6.0), ("7g5", 7.5), ("8g7", 8.7))
 
@@ -61,11 +62,7 @@ def main(argv=None):
         print(f"Error: {error}", file=sys.stderr)
         return 1
 
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, axes = plt.subplots(figsize=(7, 4.2), dpi=100)
+    figure, axes = new_figure()
     colours = {}
     for corner, (frequency, s11) in curves.items():
         line, = axes.plot(frequency, s11, linewidth=1, label=f"{corner}, LO off")
@@ -79,10 +76,7 @@ def main(argv=None):
     low = min([float(min(s11)) for _, s11 in curves.values()] + [s for readings in points.values() for _, s in readings])
     axes.set_ylim(low - 8, -5)
     axes.set_title("RF port S11, extracted core (LO off: the worse of codes 0 and 31)", fontsize=10)
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8, ncol=2, loc="lower center")
-    figure.tight_layout()
-    figure.savefig(args.out)
+    save(figure, axes, args.out, ncol=2, loc="lower center")
     return 0
 
 

@@ -116,23 +116,23 @@ def synthetic_taps(time, capacitance, conductance):
     return waves
 
 
-def test_tap_admittances_known_taps_in_both_orders():
+def test_line_admittances_known_taps_in_both_orders():
     time = np.linspace(0, 9e-9, 90001)
     for capacitance, conductance in (((424e-15, 450e-15), (1e-3, 2e-4)), ((450e-15, 424e-15), (2e-4, 1e-3))):
         waves = synthetic_taps(time, capacitance, conductance)
         for line in model.LINE_TAPS:
-            taps = model.tap_admittances(time, waves, line)
+            taps = model.line_admittances(time, waves, line)
             omega = 2 * math.pi * model.LINE_HZ[line]
             assert [tap.imag / omega for tap in taps] == pytest.approx(list(capacitance), rel=1e-3)
             assert [tap.real for tap in taps] == pytest.approx(list(conductance), rel=1e-2)
 
 
-def test_tap_admittances_refuse_a_silent_tap():
+def test_line_admittances_refuse_a_silent_tap():
     time = np.linspace(0, 9e-9, 90001)
     waves = synthetic_taps(time, (424e-15, 424e-15), (0, 0))
     waves["v(rf_1)"] = np.full_like(time, 0.9)
     with pytest.raises(MeasureError, match="rf_1"):
-        model.tap_admittances(time, waves, "rf")
+        model.line_admittances(time, waves, "rf")
 
 
 def test_window_mean_of_a_rippled_gm():

@@ -59,7 +59,7 @@ The CI run (`bash .ci/run`) on a clean clone of commit 231f7d5 on 2026-12-22 met
 | model gain at 5 GHz minus the transistors', dB (model) | -0.5 to 0.5 | +0.20 | +0.13 | +0.30 | +0.20 |
 | SSB noise figure estimate, worst of five RF points, dB (stretch) | at most 12 | 8.9 | 8.2 | 10.3 | 8.1 |
 
-The sense chain offset after the null is 0.60 mV sigma over 30 samples in CI and 0.64 mV over the 300 samples of `make offset300`. The logic passes its 751-case testbench, and its OpenROAD flow closes with no violation, 2.78 ns of setup slack and 0.13 ns of hold slack at the slow and fast corners. Its planted faults were caught in that run, the lawmix_core fault and three of lawmix.toml. The fourth, steered_half, with its remade patch drives the model's lowest gain at tt to -6.40 dB against the -2 dB of model_band (`signoff sim signoff/lawmix.toml model --corner tt` on a patched copy of the commit after 231f7d5).
+The sense chain offset after the null is 0.60 mV sigma over 30 samples in CI and 0.64 mV over the 300 samples of `make offset300`. The logic passes its 751-case testbench, and its OpenROAD flow closes with no violation, 2.78 ns of setup slack and 0.13 ns of hold slack at the slow and fast corners. Its planted faults were caught in that run, the lawmix_core fault and three of lawmix.toml. The fourth, steered_half, with its remade patch drives the model's lowest gain at tt to -6.40 dB against the -2 dB of model_band (`signoff sim signoff/lawmix.toml model --corner tt` on a patched copy of 06d9bc0). The CI run on a clean clone of 06d9bc0, which changed documents and that patch only, exited 0 after 989 s: lawmix.toml and lawmix_core.toml ended SIGNOFF PASS with all five planted faults caught, and crossings.toml SIGNOFF OPEN on the same headroom row.
 
 ![Calibrated gain over the band](doc/band_gain.png)
 
