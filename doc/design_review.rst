@@ -280,12 +280,13 @@ few probe runs at tt on a scratch copy and the logic run alone in Icarus.
      - medium
      - The logic now also raises cal_error when its searches disagree (chop codes, coarse and
        chop 0 codes, the two trims) or a repeated first decision contradicts a clear result. It
-       flags all 400 random-comparator calibrations of the logic testbench; over 20 other seeds
-       3 of 8000 pass, because 36 cycles leave no more decisions to spend. A direct check that
-       iref is present would need a port and is not done. The whole circuit with iref off
-       calibrates to codes 29 and 0 in the chop states and raises cal_error.
+       flags all 400 random-comparator calibrations of the logic testbench; with the comparator
+       seeds 101 to 120 (RTL of 868828c) 3 of 8000 pass, because 36 cycles leave no more
+       decisions to spend. A direct check that iref is present would need a port and is not
+       done. The trim bench at tt with iref at 0 A on 868828c (extracted core, nominal and 20
+       mismatch samples) raised cal_error in all 21 calibrations.
      - logic_bench (random-comparator cases), calibration_clean rows (no false alarm with iref
-       present), a scratch trim run with iref at 0 A.
+       present), `signoff sim signoff/lawmix.toml trim --corner tt --at iref_ua=0`.
    * - D4
      - The replica step I_s R_s was about 112 mV at tt against the 100 mV of the specification.
      - low
@@ -503,7 +504,8 @@ the following. The reviewer read only those two documents.
      - high
      - Fixed: the bench calibrates the whole circuit first and takes the block runs at the code
        that calibration loaded. The dc-sweep code is printed beside it (code_sweep), and the two
-       agreed at tt in `signoff sim signoff/lawmix.toml model --corner tt` on the design of 962d550.
+       agreed at tt in `signoff sim signoff/lawmix.toml model --corner tt` on the design of 962d550
+       (extracted core) and at all four corners in the CI run of 231f7d5.
      - model_agreement and gm_ratio at the four corners.
    * - E11
      - The calibration section quoted several sets of gm_ratio figures, and the 4.9% change of
@@ -542,8 +544,9 @@ the following. The reviewer read only those two documents.
        trimmed on in-operation readings; between the five tones the port in operation is unread.
      - medium
      - The band bench prints S11 in operation at the five tones, and the project row
-       s11_operating holds their worst at -7 dB or less at every corner. Points between the tones
-       are not run in operation.
+       s11_operating holds their worst at -7 dB or less at every corner (-17.4 to -15.4 dB
+       over the corners in the CI run of 231f7d5, extracted core). Points between the tones are
+       not run in operation.
      - s11 bench (the specification's row) and band bench (s11_operating); listed in signoff/pending.
    * - E16
      - The NF estimate's conversion from the static .noise run to an SSB figure is not stated in

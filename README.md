@@ -22,7 +22,7 @@ Each cell is an sg13_lv_nmos tail under an NMOS switch pair. The tail gates tap 
 
 The replica is a scaled copy of one tail (an eighth of it, plus 4%) as two devices whose gates sit a step apart around vbias. The step is a current through a centre-tapped rppd R_s, and a copy k I_s of that current is steered into one replica drain. The drain difference crosses zero where the replica gm equals k / R_s, so the search sets gm_tail = 8 k / R_s, a ratio of rppd values like the terminations. The pair is 4% wider than an eighth of the tail because the tail's gm with the LO on runs that much above eight times the replica's DC gm at the same vbias. The comparator is a StrongARM latch clocked on the falling edge of clk, whose SR latch holds the decision for the logic at the next rising edge.
 
-lawmix_cal (SystemVerilog) first nulls the sense chain with the step off (a sign decision and a 4-bit trim search), then searches the 5-bit code with the step on, nulls again at the code it found, and searches the code once in each chop state. It loads the rounded mean of the two chop codes and raises cal_done on the 36th rising clock edge after reset is released (the first two of them pass through the reset synchroniser). The second null is there because the trim is a fixed current while the pair's offset current scales with gm. cal_error is raised with cal_done when a result ends at a rail, or when the searches disagree more than a working sense chain lets them: the two chop codes more than 3 apart, the coarse code more than 3 from the chop 0 code, the two trims more than 4 LSB apart, or a repeat of a search's first decision that contradicts a result at least 3 codes (or trim LSB) from where the search started. A missing iref leaves every decision to noise, and the logic then raises cal_error in all 400 random-comparator calibrations of its testbench (3 of 8000 with other seeds pass).
+lawmix_cal (SystemVerilog) first nulls the sense chain with the step off (a sign decision and a 4-bit trim search), then searches the 5-bit code with the step on, nulls again at the code it found, and searches the code once in each chop state. It loads the rounded mean of the two chop codes and raises cal_done on the 36th rising clock edge after reset is released (the first two of them pass through the reset synchroniser). The second null is there because the trim is a fixed current while the pair's offset current scales with gm. cal_error is raised with cal_done when a result ends at a rail, or when the searches disagree more than a working sense chain lets them: the two chop codes more than 3 apart, the coarse code more than 3 from the chop 0 code, the two trims more than 4 LSB apart, or a repeat of a search's first decision that contradicts a result at least 3 codes (or trim LSB) from where the search started. A missing iref leaves every decision to noise, and the logic then raises cal_error in all 400 random-comparator calibrations of its testbench (3 of 8000 with the comparator seeds 101 to 120 pass, doc/datasheet.md).
 
 The core (both cells with their terminations and padding, the DC blocks, the vrf network, the replica and bias_dac) is drawn by layout/lawmix_core.py, one KLayout script that places IHP's SG13_dev PCells and draws every wire. It reads every device size from the xschem netlists, so a size changed in a schematic reaches the layout and LVS compares the two. The replica sits between the two tails with its pair units in an ABBA/BAAB common centroid, the DAC units form a common-centroid array with the vpref diode in its middle, all rppd strips share one unit width, and the LO and IF halves of each cell are mirror images. The taps are pins on the core's edge in line order, so that the three rows of lumped spirals sit outside it. The padding is trimmed on the tap capacitance read in operation on the extracted core.
 
@@ -59,7 +59,7 @@ The CI run (`bash .ci/run`) on a clean clone of commit 231f7d5 on 2026-12-22 met
 | model gain at 5 GHz minus the transistors', dB (model) | -0.5 to 0.5 | +0.20 | +0.13 | +0.30 | +0.20 |
 | SSB noise figure estimate, worst of five RF points, dB (stretch) | at most 12 | 8.9 | 8.2 | 10.3 | 8.1 |
 
-The sense chain offset after the null is 0.60 mV sigma over 30 samples in CI and 0.64 mV over the 300 samples of `make offset300`. The logic passes its 751-case testbench, and its OpenROAD flow closes with no violation, 2.78 ns of setup slack and 0.13 ns of hold slack at the slow and fast corners. Its planted faults were caught in that run, the lawmix_core fault and three of lawmix.toml. The fourth, steered_half, with its remade patch drives the model's lowest gain at tt to -6.40 dB against the -2 dB of model_band (`signoff sim signoff/lawmix.toml model --corner tt` on a patched copy of 06d9bc0). The CI run on a clean clone of 06d9bc0, which changed documents and that patch only, exited 0 after 989 s: lawmix.toml and lawmix_core.toml ended SIGNOFF PASS with all five planted faults caught, and crossings.toml SIGNOFF OPEN on the same headroom row.
+The sense chain offset after the null is 0.60 mV sigma over 30 samples in that run and 0.64 mV over the 300 samples of `make offset300` (extracted core, netlists of 962d550). In the same run the logic passes its 751-case testbench, and its OpenROAD flow closes with no violation, 2.78 ns of setup slack and 0.13 ns of hold slack at the slow and fast corners. Its planted faults were caught in that run, the lawmix_core fault and three of lawmix.toml. The fourth, steered_half, with its remade patch drives the model's lowest gain at tt to -6.40 dB against the -2 dB of model_band (`signoff sim signoff/lawmix.toml model --corner tt` on a patched copy of 06d9bc0). The CI run on a clean clone of 06d9bc0, which changed documents and that patch only, exited 0 after 989 s: lawmix.toml and lawmix_core.toml ended SIGNOFF PASS with all five planted faults caught, and crossings.toml SIGNOFF OPEN on the same headroom row.
 
 ![Calibrated gain over the band](doc/band_gain.png)
 

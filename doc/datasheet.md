@@ -80,7 +80,7 @@ While rst_n is low the code is held at 16, the trim at 0, and cal_done and cal_e
 
 Keep the LO and RF quiet from the release of rst_n until cal_done and a further 1.5 us, while vrf and the tail gates settle through the 30 kohm feed (five time constants). In every gain bench the RF and LO start 1.68 us after cal_done. For example, with rst_n released at 1.6 us the calibrated code is loaded at about 2.32 us, and the first tone may arrive at 3.82 us.
 
-cal_error is asserted with cal_done when the final trim magnitude is 15, when either chop code ends at 0 or 31, or when the searches disagree more than a working sense chain lets them (chop codes more than 3 apart, the coarse code more than 3 from the chop 0 code, the two trims more than 4 LSB apart, or a repeated first decision that contradicts a clear result). With iref present it stays low at every corner, at both ends of the iref tolerance and in every mismatch sample of CI. With iref missing every decision is noise, and the logic testbench raises cal_error in all of its 400 random-comparator calibrations; over 20 other seeds 3 of 8000 passed, so cal_error catches a missing reference almost always but not with certainty. A whole-circuit run with iref at 0 A ended with chop codes 29 and 0 and cal_error high.
+cal_error is asserted with cal_done when the final trim magnitude is 15, when either chop code ends at 0 or 31, or when the searches disagree more than a working sense chain lets them (chop codes more than 3 apart, the coarse code more than 3 from the chop 0 code, the two trims more than 4 LSB apart, or a repeated first decision that contradicts a clear result). With iref present it stays low at every corner, at both ends of the iref tolerance and in every mismatch sample of the CI run of 231f7d5. With iref missing, the logic testbench raises cal_error in all of its 400 random-comparator calibrations. The same testbench with the comparator seeds 101 to 120 (8000 random-comparator calibrations on the RTL of 868828c) let 3 end without cal_error, so in logic alone cal_error catches a missing reference almost always but not with certainty. On the transistors the decisions are not random: the trim bench at tt with iref at 0 A (`signoff sim signoff/lawmix.toml trim --corner tt --at iref_ua=0` on 868828c, extracted core, nominal and 20 mismatch samples) raised cal_error in all 21 calibrations. Each loaded code 16, and the trim ended at its rail (15 or -15) in the 20 samples and at -10 in the nominal run.
 
 ## Results
 
@@ -203,7 +203,7 @@ The specification's 1 mV applies to the sigma, which CI reads over 30 samples. T
 
 ### Model figures
 
-Gain against LO power and compression are model figures. `make model-records` runs the model bench at tt, which reads the model's parameters from block runs on the extracted core, and then runs the model on fine grids (CSV files under build/model_records). The figures below come from that target on the design of 962d550 (run folder build/work/model_records). In these records p11 follows the LO level through equation (6) of Design and Analysis of an Ultrawide-Band Distributed CMOS Mixer, Section II, with the LO peak at the cells read in the block run (0.99 V at 7 dBm). At 7 dBm that p11 lies below the hard-switching 2/pi of the model bench, so the records read 0.27 dB below the bench's own model gain at 5 GHz (+0.80 dB, against +0.60 dB from the transistors).
+Gain against LO power and compression are model figures. `make model-records` runs the model bench at tt, which reads the model's parameters from block runs on the extracted core, and then runs the model on fine grids (CSV files under build/model_records). The figures below come from that target on the netlists of 962d550 with the model bench of 2f9774d, which takes the block runs at the calibrated code (run folder build/work/model_records, extracted core). In these records p11 follows the LO level through equation (6) of Design and Analysis of an Ultrawide-Band Distributed CMOS Mixer, Section II, with the LO peak at the cells read in the block run (0.99 V at 7 dBm). At 7 dBm that p11 lies below the hard-switching 2/pi of the model bench, so the records read 0.27 dB below the bench's own model gain at 5 GHz (+0.80 dB, against +0.60 dB from the transistors).
 
 Model gain in dB at tt, LO 0.5 GHz below the RF, RF -20 dBm:
 
@@ -250,8 +250,8 @@ The noise figures are estimates. ngspice has no periodic noise analysis, so the 
 
 The gains are read over 4 ns (4.5, 5.0, 6.0 and 7.5 GHz) or 10 ns (3.1 and 8.7 GHz) windows that start 2 ns after each burst, so they are the response after about 20 IF cycles, not a settled tone. Shorter windows read 0.01 to 0.02 dB below 10 ns windows at 4.5 and 5 GHz (doc/results.md).
 
-Slow devices at 105 C and 1.08 V with low rppd (a crossing of the specification's ranges, not one of the four corners) calibrate to a high code, and the tail of cell 2 leaves saturation at the LO crossing: the headroom reads -7.3 mV against the 50 mV of the specification, while the gain at 5 GHz there is still -0.16 dB. Three recorded attempts with a higher vlocm reached at most 49 mV and cost the fast hot corner up to 0.44 dB, so this row stays open (doc/failures.md).
+Slow devices at 105 C and 1.08 V with low rppd (a crossing of the specification's ranges, not one of the four corners) calibrate to a high code, and the tail of cell 2 leaves saturation at the LO crossing. In the CI run of 231f7d5 (extracted core) the headroom bench reads -7.3 mV at its dc-sweep code 28 against the 50 mV of the specification, while the system bench calibrated to code 29 and still read -0.16 dB at 5 GHz. At code 29 the tail carries more current, so the headroom there is likely lower than -7.3 mV; it was not read. Three recorded attempts with a higher vlocm reached at most 49 mV and cost the fast hot corner up to 0.44 dB, so this row stays open (doc/failures.md).
 
 The gain at the reset code is read 1.5 us after reset, while vrf is still 4 to 16 mV from its settled value (the system bench prints vrf_lag_uncal_mv). The calibrated gain is read after vrf has settled to within 3 mV.
 
-With iref missing every comparator decision is set by offset and noise. The logic then raises cal_error in every calibration of its testbench and in the whole-circuit run with iref at 0 A, but over 8000 random-comparator calibrations with other seeds 3 ended without it, so cal_error is not a certain detector of a missing iref.
+With iref missing every comparator decision is set by offset and noise. The logic then raises cal_error in every calibration of its testbench and in all 21 whole-circuit calibrations with iref at 0 A, but 3 of 8000 random-comparator calibrations with other seeds ended without it (Start-up and calibration), so cal_error is not a certain detector of a missing iref.

@@ -100,4 +100,4 @@ The first model bench read the tail gm with the LO on at the calibrated code 3 t
 
 ## Timestep too small in one calibration of 300
 
-The 300-sample offset run at tt (`make offset300` on the design of 962d550) lost sample 286: its calibration transient stopped at 1.97 us, on a falling clock edge in the middle of the code search, with "timestep too small". The same deck stopped at the same moment at reltol 2e-3 with trtol 1, and ran through at reltol 1e-3 and at 1e-4 with code 11 both times. A tighter tolerance for every calibration deck would cost about 18% of their time, so the calibration deck is now repeated once at reltol 1e-3 when its step stalls, and the trim, offset and drift benches print calibration_retried. A second stall still fails the run. Sample 286 was run again with that retry (code 11, trim -2, offset -0.15 mV), and the other 299 samples, which never stalled, are unchanged by it.
+The 300-sample offset run at tt (`make offset300` on the design of 962d550) lost sample 286: its calibration transient stopped at 1.97 us, on a falling clock edge in the middle of the code search, with "timestep too small". The same deck stopped at the same moment at reltol 2e-3 with trtol 1, and ran through at reltol 1e-3 and at 1e-4 with code 11 both times (the stored deck of that sample run in ngspice at each tolerance). A tighter tolerance for every calibration deck would cost about 18% of their time, so the calibration deck is now repeated once at reltol 1e-3 when its step stalls, and the trim, offset and drift benches print calibration_retried. A second stall still fails the run. Sample 286 was run again with that retry (code 11, trim -2, offset -0.15 mV), and the other 299 samples, which never stalled, are unchanged by it.

@@ -166,4 +166,4 @@ The CI run on a clean clone of 962d550 (2026-12-22, the machine otherwise idle) 
 
 ## 300 offset samples
 
-`make offset300` on the design of 962d550 (run folder build/work/offset300, 4 cores, 67 minutes) ran 299 of its 300 samples; sample 286 stopped its calibration transient with "timestep too small" and ran at reltol 1e-3 (doc/failures.md). With that sample run again through the calibration retry, the offset after the null has a sigma of 0.64 mV (largest 1.56 mV) and before it 3.71 mV, and the codes run from 10 to 14. The histogram is doc/offset300.png.
+`make offset300` on the design of 962d550 (extracted core, run folder build/work/offset300, 4 cores, 67 minutes) ran 299 of its 300 samples; sample 286 stopped its calibration transient with "timestep too small" and ran at reltol 1e-3 (doc/failures.md). With that sample run again through the calibration retry, the offset after the null has a sigma of 0.64 mV (largest 1.56 mV) and before it 3.71 mV, and the codes run from 10 to 14. The histogram is doc/offset300.png.
