@@ -409,9 +409,10 @@ signoff/pending until its run exists.
      - With the code held after calibration the tail current follows iref alone, so gain drifts
        with temperature after cal_done, and iref's temperature law is not stated.
      - medium
-     - The held-code case is the temperature_drift row (calibration at one limit, gain at the
-       other, iref constant); iref's law for the integrator is to be stated in the datasheet.
-     - temperature_drift at every corner.
+     - The datasheet and README require iref to hold its start-up value after cal_done over
+       temperature and supply. temperature_drift calibrates at one limit and reads the gain at the
+       other with iref constant.
+     - temperature_drift at every corner (iref constant).
    * - E5
      - gm = 8 k / R_s depends on the kI_s / I_s ratio and on R_s against the terminations, which
        have no matching rule of their own in the drawing, and the 7-unit fixed DAC group has one

@@ -36,7 +36,7 @@ The core (both cells with their terminations and padding, the DC blocks, the vrf
 | rf_in | in | 50 ohm single-ended, -20 dBm nominal, AC-coupled on chip (10 pF) |
 | lo_p, lo_n | in | 100 ohm differential, 7 dBm, AC-coupled on chip (10 pF each) |
 | if_p, if_n | out | IF line output. The line is terminated on chip at both ends (50 ohm per side to vdd at each end), so the port is a source of about 50 ohm differential at about vdd - 0.2 V. It must drive a high-impedance input of at most 150 fF per side with no DC load. A 100 ohm differential load costs 3.2 to 3.7 dB of gain over the corners (doc/datasheet.md). |
-| iref | in | 20 uA within 10%, flowing into the IP from the chip's bias generator |
+| iref | in | 20 uA within 10% at start-up, flowing into the IP from the chip's bias generator, then held at its start-up value over temperature and supply. The code is held after cal_done, so the tail current follows iref. |
 | clk | in | 50 MHz calibration clock. It may stop once cal_done is high, and the code then holds. |
 | rst_n | in | Low holds the code at 16, the trim at 0 and cal_done and cal_error low, with or without a clock. Its release may be asynchronous: a synchroniser starts calibration two rising clock edges later. |
 | cal_done | out | High once the calibrated code is loaded |

@@ -35,7 +35,7 @@ Each line section is 1.06 nH per side with 424 fF per tap and side, so the three
 | rf_in | analog, single-ended | in | 50 ohm, -20 dBm nominal, AC-coupled on chip (10 pF), DC level 0 V |
 | lo_p, lo_n | analog, differential | in | 100 ohm, 7 dBm (1 V peak differential at the port), AC-coupled on chip (10 pF each) |
 | if_p, if_n | analog, differential | out | about 50 ohm differential source at about vdd - 0.2 V, terminated on chip at both line ends |
-| iref | analog current | in | 20 uA within 10%, flowing into the pin |
+| iref | analog current | in | 20 uA within 10% at start-up, flowing into the pin, then held at its start-up value over temperature and supply. The code is held after cal_done, so the tail current follows iref. |
 | clk | digital | in | 50 MHz, CMOS levels (0 and vdd) |
 | rst_n | digital | in | active low, CMOS levels, release may be asynchronous |
 | cal_done | digital | out | high once the calibrated code is loaded |
@@ -49,7 +49,7 @@ The IF port must drive a high-impedance input of at most 150 fF per side with no
 |---|---|
 | supply | 1.08 to 1.32 V |
 | temperature | -40 to 105 C |
-| iref | 18 to 22 uA |
+| iref | 18 to 22 uA at start-up, then held at that value after cal_done |
 | LO | 7 dBm from 100 ohm differential, 2.6 to 8.2 GHz |
 | RF | -20 dBm from 50 ohm, 3.1 to 8.7 GHz |
 | clk | 50 MHz during calibration, may stop afterwards |
@@ -93,7 +93,7 @@ The figures below come from the CI run (`bash .ci/run`, which runs `signoff run`
 | lowest calibrated gain of the five RF points, dB (band) | extracted | at least -2 | -0.41 | -0.36 | -1.06 | +0.25 |
 | gain ripple over the five RF points, dB (band) | extracted | at most 3 | 1.45 | 1.90 | 1.72 | 1.09 |
 | gain at the reset code 16, 5 GHz, dB (system, stretch) | extracted | -0.5 to 1.5 | +1.17 | +1.16 | -0.29 | +2.07 (missed) |
-| gain with the code held at the far temperature limit, dB (drift) | extracted | at least -2 | -1.37 | -1.90 | +0.53 | -1.29 |
+| gain with the code held at the far temperature limit, iref constant at 20 uA, dB (drift) | extracted | at least -2 | -1.37 | -1.90 | +0.53 | -1.29 |
 | RF port S11 with the LO off, dB (s11) | extracted | at most -7 | -16.4 | -15.2 | -15.7 | -15.8 |
 | RF port S11 in operation, worst of the five RF points, dB (band) | extracted | at most -7 | -17.4 | -15.4 | -15.8 | -19.0 |
 | clock cycles from reset release to cal_done (trim) | extracted | at most 40 | 36 | 36 | 36 | 36 |
@@ -251,6 +251,8 @@ The noise figures are estimates. ngspice has no periodic noise analysis, so the 
 The gains are read over 4 ns (4.5, 5.0, 6.0 and 7.5 GHz) or 10 ns (3.1 and 8.7 GHz) windows that start 2 ns after each burst, so they are the response after about 20 IF cycles, not a settled tone. Shorter windows read 0.01 to 0.02 dB below 10 ns windows at 4.5 and 5 GHz (doc/results.md).
 
 Slow devices at 105 C and 1.08 V with low rppd (a crossing of the specification's ranges, not one of the four corners) calibrate to a high code, and the tail of cell 2 leaves saturation at the LO crossing. In the CI run of 231f7d5 (extracted core) the headroom bench reads -7.3 mV at its dc-sweep code 28 against the 50 mV of the specification, while the system bench calibrated to code 29 and still read -0.16 dB at 5 GHz. At code 29 the tail carries more current, so the headroom there is likely lower than -7.3 mV; it was not read. Three recorded attempts with a higher vlocm reached at most 49 mV and cost the fast hot corner up to 0.44 dB, so this row stays open (doc/failures.md).
+
+The drift figures hold iref at 20 uA from calibration to the far temperature limit, so they do not cover an iref that moves after cal_done; no such case was run. At ss_cold the held-code gain in the CI run of 231f7d5 is -1.90 dB, 0.10 dB above the specification's -2 dB, which leaves little room for a fall of the tail current there.
 
 The gain at the reset code is read 1.5 us after reset, while vrf is still 4 to 16 mV from its settled value (the system bench prints vrf_lag_uncal_mv). The calibrated gain is read after vrf has settled to within 3 mV.
 
