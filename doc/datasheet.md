@@ -252,7 +252,7 @@ The gains are read over 4 ns (4.5, 5.0, 6.0 and 7.5 GHz) or 10 ns (3.1 and 8.7 G
 
 Slow devices at 105 C and 1.08 V with low rppd (a crossing of the specification's ranges, not one of the four corners) calibrate to a high code, and the tail of cell 2 leaves saturation at the LO crossing. In the CI run of 231f7d5 (extracted core) the headroom bench reads -7.3 mV at its dc-sweep code 28 against the 50 mV of the specification, while the system bench calibrated to code 29 and still read -0.16 dB at 5 GHz. At code 29 the tail carries more current, so the headroom there is likely lower than -7.3 mV; it was not read. Three recorded attempts with a higher vlocm reached at most 49 mV and cost the fast hot corner up to 0.44 dB, so this row stays open (doc/failures.md).
 
-The drift figures hold iref at 20 uA from calibration to the far temperature limit, so they do not cover an iref that moves after cal_done; no such case was run. At ss_cold the held-code gain in the CI run of 231f7d5 is -1.90 dB, 0.10 dB above the specification's -2 dB, which leaves little room for a fall of the tail current there.
+The drift figures hold iref at 20 uA from calibration to the far temperature limit, so they do not cover an iref that moves after cal_done; no such case was run. At ss_cold the held-code gain in the CI run of 231f7d5 (extracted core) is -1.90 dB, 0.10 dB above the specification's -2 dB, which leaves little room for a fall of the tail current there.
 
 The gain at the reset code is read 1.5 us after reset, while vrf is still 4 to 16 mV from its settled value (the system bench prints vrf_lag_uncal_mv). The calibrated gain is read after vrf has settled to within 3 mV.
 
